@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Netlists, benches and sign-off of the pilot-tone filter
+# ----------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PYTHON   ?= python3
+JOBS     ?= $(shell nproc)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG   := signoff/tonepass.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAVES   := ota_diso ota_sido bias_core bias_trim vcm_ref buffer
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+SIM      := signoff sim $(CONFIG) -j $(JOBS)
+
+.PHONY: all netlist sim test pytest signoff sizing clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+
+# xschem exits 1 with no netlist where HOME has no .xschem, so make it first
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Main job and sign-off
+# ----------------------------------------------------------------------------
+
+sim: netlist
+	$(SIM) ac im3 function startup --corner tt
+
+sizing:
+	$(PYTHON) -m tonepass.ladder
+
+test: pytest signoff
+
+pytest: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Block benches
+# ----------------------------------------------------------------------------
+
+include $(wildcard mk/*.mk)

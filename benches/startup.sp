@@ -1,0 +1,113 @@
+startup bias start-up from a supply ramp at every trim code
+* ----------------------------------------------------------------------------
+* startup.sp
+* Bias start-up and settling from supply ramps
+* ----------------------------------------------------------------------------
+
+.param code=8 ramp=10u
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+
+* ----------------------------------------------------------------------------
+* Supply ramp and trim pins
+* ----------------------------------------------------------------------------
+
+* The trim pins are strapped to the supply or to ground, so they ramp with it
+* The operating point takes the dc values, the transients start from zero
+vdd    vdd    0  dc {vdd}      pwl(0 0 {ramp} {vdd})
+vtrim0 drive0 0  dc {vdd*bit0} pwl(0 0 {ramp} {vdd*bit0})
+vtrim1 drive1 0  dc {vdd*bit1} pwl(0 0 {ramp} {vdd*bit1})
+vtrim2 drive2 0  dc {vdd*bit2} pwl(0 0 {ramp} {vdd*bit2})
+vtrim3 drive3 0  dc {vdd*bit3} pwl(0 0 {ramp} {vdd*bit3})
+rtrim0 drive0 trim0 10k
+rtrim1 drive1 trim1 10k
+rtrim2 drive2 trim2 10k
+rtrim3 drive3 trim3 10k
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+xcore iout vdd 0 bias_core
+xtrim iout trim3 trim2 trim1 trim0 ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x
++ ib_l3z ib_l3x ib_buf vdd 0 bias_trim
+
+* ----------------------------------------------------------------------------
+* Block ibias inputs
+* ----------------------------------------------------------------------------
+
+vsense ib_l1z load_l1z 0
+xload_l1z load_l1z load_l1z 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_gin ib_gin ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_gs  ib_gs  ib_gs  0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_gl  ib_gl  ib_gl  0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_l1x ib_l1x ib_l1x 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_l2z ib_l2z ib_l2z 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_l2x ib_l2x ib_l2x 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_l3z ib_l3z ib_l3z 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_l3x ib_l3x ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+
+.nodeset v(xcore.ngate)=0.5 v(xcore.pgate)={vdd-0.7}
+
+.control
+set num_threads=1
+option noinit
+save vsense#branch
+setplot const
+let settle = vector(16)
+let error = vector(16)
+let reference = vector(16)
+let fast_end = vector(16)
+let slow_end = vector(16)
+
+* ----------------------------------------------------------------------------
+* Every code
+* ----------------------------------------------------------------------------
+
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$c
+  alterparam ramp=10u
+  reset
+  op
+  let const.reference[$c] = i(vsense)
+
+  * 10 us ramp, settling judged against the value 50 us after the ramp
+  tran 20n 60u
+  let final = i(vsense)[length(i(vsense))-1]
+  let const.fast_end[$c] = final
+  let band = abs(i(vsense)/final - 1)
+  meas tran settle_s_$c when band=0.01 cross=last
+  let const.settle[$c] = settle_s_$c*1e6
+
+  * 1 ms ramp
+  alterparam ramp=1m
+  reset
+  tran 1u 1.1m
+  let const.slow_end[$c] = i(vsense)[length(i(vsense))-1]
+
+  setplot const
+  let fast_error = abs(fast_end[$c]/reference[$c] - 1)*100
+  let slow_error = abs(slow_end[$c]/reference[$c] - 1)*100
+  let const.error[$c] = (fast_error + slow_error + abs(fast_error - slow_error))/2
+  let value = settle[$c]
+  echo "settle_us_$c = $&value"
+  let value = error[$c]
+  echo "start_error_pct_$c = $&value"
+  let value = reference[$c]*1e6
+  echo "ib_l1z_op_ua_$c = $&value"
+  destroy all
+end
+
+* ----------------------------------------------------------------------------
+* Worst over the codes
+* ----------------------------------------------------------------------------
+
+setplot const
+let settle_us = vecmax(settle)
+let start_error_pct = vecmax(error)
+echo "settle_us = $&settle_us"
+echo "start_error_pct = $&start_error_pct"
+.endc
+
+.end

@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------------
+# filterbench.py
+# Trimmed filter benches: ac, im3 and function
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+from .ngspice import Session
+
+TARGET_HZ = 1.008e6        # centres the +2.9 % and -4.5 % drift of f0 over temperature
+TRIM_VOLTS = 1.8
+TRIM_TEMP = 27.0
+TONE_VOLTS = 12.5e-3       # 25 mVpp from the source EMF
+WITNESS = ["@r.xwitness_r.rbody[temp]", "@m.xwitness_m.msky130_fd_pr__nfet_01v8_lvt[vth]"]
+
+# ----------------------------------------------------------------------------
+# Testbench around the filter
+# ----------------------------------------------------------------------------
+
+# the trim pins follow the supply, through 10 kOhm, as CMOS levels would
+FIXTURE = """\
+.param vsup = {{vdd}}
+.param b0 = 0 b1 = 0 b2 = 0 b3 = 0
+
+vsupply  vdd 0 dc {{vsup}} {supply}
+xdut     vdd 0 in out vcm trim3 trim2 trim1 trim0 tonepass
+vtrim3   pin3 0 dc {{b3*vsup}} {trim3}
+vtrim2   pin2 0 dc {{b2*vsup}} {trim2}
+vtrim1   pin1 0 dc {{b1*vsup}} {trim1}
+vtrim0   pin0 0 dc {{b0*vsup}} {trim0}
+rtrim3   pin3 trim3 10k
+rtrim2   pin2 trim2 10k
+rtrim1   pin1 trim1 10k
+rtrim0   pin0 trim0 10k
+
+* source EMF on VCM, 10 kOhm source resistance
+{source}
+rsource  emf in 10k
+cload    out 0 2p
+
+* witnesses of temperature and mismatch
+xwitness_r  witness_r 0 0 sky130_fd_pr__res_high_po w=1 l=10
+vwitness_r  witness_r 0 0.1
+xwitness_m  witness_m witness_m 0 0 sky130_fd_pr__nfet_01v8_lvt l=1 w=1 nf=1
+iwitness_m  0 witness_m 1u
+"""
+
+STEADY = {"supply": "", "trim3": "", "trim2": "", "trim1": "", "trim0": ""}
+RAMP_SECONDS = 10e-6
+
+
+def ramped(level):
+    return f"pwl(0 0 {RAMP_SECONDS:g} {{{level}}})"
+
+
+def deck(bench, header, netlist, root):
+    """The deck text of a bench: models and leaf cells from signoff, the filter from spice/."""
+    if bench == "function":
+        waves = {"supply": ramped("vsup"), **{f"trim{bit}": ramped(f"b{bit}*vsup") for bit in range(4)}}
+        # each tone is cancelled by its own negative copy, so both stop together at a zero crossing
+        source = "\n".join([
+            "vtone    emf1 vcm dc 0 ac 1 sin(0 {a} 1meg 30u)",
+            "vtoneoff emf2 emf1 sin(0 {m} 1meg 70u)",
+            "vjam     emf3 emf2 sin(0 {a} 2meg 30u)",
+            "vjamoff  emf emf3 sin(0 {m} 2meg 70u)"]).format(a=TONE_VOLTS, m=-TONE_VOLTS)
+    elif bench.startswith("im3"):
+        waves = STEADY
+        source = "\n".join([
+            f"vtone1   emf1 vcm dc 0 ac 1 sin(0 {TONE_VOLTS} 0.95meg)",
+            f"vtone2   emf emf1 sin(0 {TONE_VOLTS} 1.05meg)"])
+    else:
+        waves = STEADY
+        source = "vemf     emf vcm dc 0 ac 1"
+    return "\n".join([
+        f"* tonepass {bench} bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/spice/tonepass.spice"',
+        FIXTURE.format(source=source, **waves),
+        ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+
+def code_bits(code):
+    return [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(4)]
+
+
+class Trimmed:
+    """A loaded filter whose trim code is chosen at 27 C and 1.8 V, then measured at its corner."""
+
+    def __init__(self, session, folder, vdd, temp):
+        self.session, self.folder, self.vdd, self.temp = session, Path(folder), vdd, temp
+        self.vth = None
+
+    def witness(self, temp):
+        values = self.session.values(["op", "print " + " ".join(WITNESS)])
+        seen_temp, vth = values.get(WITNESS[0].lower()), values.get(WITNESS[1].lower())
+        if seen_temp is None or vth is None:
+            raise MeasureError("the witnesses printed nothing")
+        if abs(seen_temp - temp) > 0.01:
+            raise MeasureError(f"the witness resistor reads {seen_temp:g} C where {temp:g} C was meant")
+        # a reset that drew a new mismatch sample would move the witness threshold
+        if self.vth is not None and vth != self.vth.get(temp, vth):
+            raise MeasureError(f"the witness threshold moved from {self.vth[temp]:.9g} to {vth:.9g} V: a new mismatch sample")
+        self.vth = (self.vth or {}) | {temp: vth}
+        return vth
+
+    def set_code(self, code, volts, temp=None):
+        commands = code_bits(code) + [f"alterparam vsup = {volts:g}", "reset"]
+        if temp is not None:
+            commands.append(f"option temp = {temp:g}")
+        self.session.send(commands)
+
+    def response(self, name, points=100):
+        path = self.folder / f"{name}.txt"
+        self.session.send([f"ac dec {points} 0.2meg 5meg", f"wrdata {path.name} v(out)"])
+        data = measure.read_wrdata(path, 3)
+        return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+    def f0_at_trim(self, code):
+        self.set_code(code, TRIM_VOLTS, TRIM_TEMP)
+        self.witness(TRIM_TEMP)
+        freq, response = self.response(f"search_code{code}")
+        return measure.passband(freq, response).f0
+
+    def search(self):
+        self.witness(self.temp)
+        code, seen = measure.search_code(self.f0_at_trim, TARGET_HZ)
+        if code != measure.nearest_code(seen, TARGET_HZ):
+            raise MeasureError("the search and the nearest code disagree")
+        return code, seen
+
+    def at_corner(self, code):
+        self.set_code(code, self.vdd)
+        self.witness(self.temp)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def stage_of(name):
+    """The top-level instance that a noise generator sits in, or 'bench' for the fixture's own."""
+    match = re.search(r"\bxdut\.(x[^.]+)", name)
+    return match[1][1:] if match else "bench"
+
+
+def noise_shares(totals):
+    """Each stage's integrated noise, in V, from the leaf generators of ngspice's noise summary."""
+    names = [name for name in totals if name.startswith("onoise_total") and name != "onoise_total"]
+    leaves = [name for name in names if not any(other != name and other.startswith(name) for other in names)]
+    shares = {}
+    for name in leaves:
+        shares[stage_of(name)] = shares.get(stage_of(name), 0.0) + totals[name] ** 2
+    return {stage: np.sqrt(power) for stage, power in shares.items()}
+
+
+def run_ac(filter_, code):
+    freq, response = filter_.response("ac", points=200)
+    band = measure.passband(freq, response)
+    noise_file = filter_.folder / "noise.txt"
+    totals = filter_.session.values([
+        "noise v(out) vemf lin 301 0.5meg 2meg 1", "print all", "setplot previous",
+        f"wrdata {noise_file.name} onoise_spectrum"])
+    data = measure.read_wrdata(noise_file, 2)
+    midband = 10 ** (band.gain_db / 20)
+    noise = measure.integrated_noise(data[:, 0], data[:, 1]) / midband
+    shares = noise_shares(totals)
+    if abs(np.sqrt(sum(value ** 2 for value in shares.values())) - totals["onoise_total"]) > 0.02 * totals["onoise_total"]:
+        raise MeasureError("the stage shares do not add up to the noise total")
+    figures = {"f0_mhz": band.f0 / 1e6, "f_low_mhz": band.low / 1e6, "f_high_mhz": band.high / 1e6,
+               "gain_db": band.gain_db, "reject_500k_db": band.reject_500k_db, "reject_2m_db": band.reject_2m_db,
+               "noise_uvrms": noise * 1e6}
+    figures |= {f"noise_{stage}_uv": value / midband * 1e6 for stage, value in sorted(shares.items())}
+    return figures
+
+
+def transient(filter_, name, step, stop, start, vectors):
+    path = filter_.folder / f"{name}.txt"
+    filter_.session.send([f"save {' '.join(vectors)}", f"tran {step} {stop} {start} {step}",
+                          f"wrdata {path.name} {' '.join(vectors)}"])
+    data = measure.read_wrdata(path, 2 * len(vectors))
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(len(vectors))]
+
+
+def run_im3(filter_, code, settle=40e-6):
+    # a 20 us coherent record after the settling time
+    stop = settle + 20e-6
+    time, (out,) = transient(filter_, "im3", "4n", f"{stop:g}", f"{settle - 4e-6:g}", ["v(out)"])
+    low = abs(measure.tone(time, out, 0.95e6, settle, stop))
+    high = abs(measure.tone(time, out, 1.05e6, settle, stop))
+    return {"im3_dbc": measure.im3_dbc(time, out, 0.95e6, 1.05e6, settle, stop),
+            "tone_low_db": 20 * np.log10(low / TONE_VOLTS), "tone_high_db": 20 * np.log10(high / TONE_VOLTS)}
+
+
+def run_im3_long(filter_, code):
+    return run_im3(filter_, code, settle=80e-6)
+
+
+def run_function(filter_, code):
+    time, (out, vcm, vdd, current) = transient(
+        filter_, "function", "10n", "100u", "0", ["v(out)", "v(vcm)", "v(vdd)", "i(vsupply)"])
+
+    # quiet window once VCM has settled
+    vcm_settled = measure.settle_time(time, vcm, 0.0, 0.01, final=measure.average(time, vcm, 25e-6, 30e-6))
+    if vcm_settled > 20e-6:
+        raise MeasureError(f"VCM took {vcm_settled * 1e6:.1f} us to settle within 1 %, into the quiet window")
+    power = measure.average(time, -vdd * current, 20e-6, 30e-6)
+    quiet = measure.average(time, out, 20e-6, 30e-6)
+
+    # burst from 30 to 70 us, ringdown 20 to 30 us after it
+    gain = abs(measure.tone(time, out, 1e6, 50e-6, 70e-6)) / TONE_VOLTS
+    jam = abs(measure.tone(time, out, 2e6, 50e-6, 70e-6)) / TONE_VOLTS
+    return {"tone_gain_db": 20 * np.log10(gain), "jam_gain_db": 20 * np.log10(jam),
+            "ringdown_db": measure.ringdown_db(time, out, quiet, (50e-6, 70e-6), (90e-6, 100e-6)),
+            "power_mw": power * 1e3, "vcm_settle_us": vcm_settled * 1e6, "out_dc_v": quiet}
+
+
+BENCHES = {"ac": run_ac, "im3": run_im3, "im3_long": run_im3_long, "function": run_function}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tonepass.filterbench {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"error: the bench runs under signoff, which sets {error}", file=sys.stderr)
+        return 2
+    path = folder / f"{bench}.sp"
+    path.write_text(deck(bench, header, netlist, Path.cwd()))
+    try:
+        with Session(path, folder / f"{bench}.log") as session:
+            filter_ = Trimmed(session, folder, vdd, temp)
+            code, seen = filter_.search()
+            filter_.at_corner(code)
+            figures = BENCHES[bench](filter_, code)
+    except MeasureError as error:
+        print(f"error: {bench} bench: {error}", file=sys.stderr)
+        return 1
+    for searched, f0 in sorted(seen.items()):
+        print(f"search_code{searched}_mhz = {f0 / 1e6:.6g}")
+    print(f"trim_code = {code}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
