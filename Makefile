@@ -13,7 +13,7 @@ LEAVES   := ota_diso ota_sido bias_core bias_trim vcm_ref buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
 
-.PHONY: all netlist sim test pytest signoff sizing clean
+.PHONY: all netlist sim test pytest signoff sizing results im3-long clean
 
 all: netlist
 
@@ -39,6 +39,14 @@ sim: netlist
 
 sizing:
 	$(PYTHON) -m tonepass.ladder
+
+results:
+	$(PYTHON) -m tonepass.results build/signoff/tonepass/spec/values.csv \
+	    signoff/tonepass.limits.toml README.md
+
+# twice the settling of im3; it must agree with im3 within 1 dB
+im3-long: netlist
+	$(SIM) im3 im3_long --corner tt
 
 test: pytest signoff
 

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# test_results.py
+# README results table from a sign-off run
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from tonepass import results
+from tonepass.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/tonepass.limits.toml"
+
+
+def test_worst_per_corner_in_both_orders(tmp_path):
+    rows = results.limits(LIMITS)
+    found = results.worst_by_corner(ROOT / "tests/cases/values.csv", rows)
+    assert found["f0"] == {"tt": 1.004, "slow": 0.93}
+    assert found["f0_mismatch"] == {"slow mismatch": 1.09}
+    assert found["im3"] == {"fast": -41.0}
+
+    reversed_csv = tmp_path / "reversed.csv"
+    lines = (ROOT / "tests/cases/values.csv").read_text().splitlines()
+    reversed_csv.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    assert results.worst_by_corner(reversed_csv, rows) == found
+
+
+def test_table_lands_between_the_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
+    assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(LIMITS), str(readme)]) == 0
+    text = readme.read_text()
+    assert "old" not in text and "after" in text
+    assert "| f0 | 0.9 to 1.1 | 1.004 | 0.93 |" in text
+
+
+def test_missing_or_foreign_values_fail(tmp_path):
+    rows = results.limits(LIMITS)
+    with pytest.raises(MeasureError):
+        results.worst_by_corner(tmp_path / "absent.csv", rows)
+    foreign = tmp_path / "foreign.csv"
+    foreign.write_text("row,where,value,unit,netlist\nbandwidth,tt,1,MHz,schematic\n")
+    with pytest.raises(MeasureError):
+        results.worst_by_corner(foreign, rows)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\nf0,tt,one,MHz,schematic\n")
+    with pytest.raises(MeasureError):
+        results.worst_by_corner(garbled, rows)

@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# results.py
+# Results table of a sign-off run, for the README
+# ----------------------------------------------------------------------------
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from .measure import MeasureError
+
+CORNERS = ("tt", "slow", "fast")
+BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+
+
+def limits(path):
+    rows = tomllib.loads(Path(path).read_text())["spec"]
+    return {row["name"]: row for row in rows}
+
+
+def margin(row, value):
+    sides = [value - row["min"]] if "min" in row else []
+    sides += [row["max"] - value] if "max" in row else []
+    return min(sides)
+
+
+def worst_by_corner(values_csv, rows):
+    """{row: {corner or 'mismatch corner': worst value}} from signoff's values.csv."""
+    path = Path(values_csv)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasureError(f"{path} is missing or empty: run signoff first")
+    found = {}
+    with open(path, newline="") as stream:
+        for entry in csv.DictReader(stream):
+            if entry["row"] not in rows:
+                raise MeasureError(f"{path} names the row {entry['row']}, which the limits do not hold")
+            words = entry["where"].split()
+            place = words[0] + (" mismatch" if "sample" in words else "")
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}: {entry['value']!r} of row {entry['row']} is no number") from None
+            kept = found.setdefault(entry["row"], {})
+            if place not in kept or margin(rows[entry["row"]], value) < margin(rows[entry["row"]], kept[place]):
+                kept[place] = value
+    return found
+
+
+def table(found, rows, run):
+    places = [*CORNERS, "slow mismatch", "fast mismatch"]
+    lines = [f"| Row | Limit | {' | '.join(places)} | Unit |", "|---" * (len(places) + 3) + "|"]
+    for name, row in rows.items():
+        bound = " to ".join(f"{row[side]:g}" for side in ("min", "max") if side in row)
+        bound = ("at least " if "max" not in row else "at most " if "min" not in row else "") + bound
+        bound += " (stretch)" * bool(row.get("stretch"))
+        cells = [f"{found[name][place]:.4g}" if place in found.get(name, {}) else "" for place in places]
+        lines.append(f"| {name} | {bound} | {' | '.join(cells)} | {row.get('unit', '')} |")
+    return "\n".join([f"Figures from `{run}`, on the schematic netlists; an empty cell was not run or not measured.", "",
+                      *lines])
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: python3 -m tonepass.results VALUES_CSV LIMITS_TOML README", file=sys.stderr)
+        return 2
+    values_csv, limits_toml, readme = argv[1:]
+    rows = limits(limits_toml)
+    try:
+        found = worst_by_corner(values_csv, rows)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    text = Path(readme).read_text()
+    if BEGIN not in text or END not in text:
+        print(f"error: {readme} has no results markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    Path(readme).write_text(f"{head}{BEGIN}\n{table(found, rows, 'signoff run signoff/tonepass.toml')}\n{END}{tail}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
