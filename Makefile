@@ -66,4 +66,11 @@ clean:
 # Block benches
 # ----------------------------------------------------------------------------
 
+# one bench at tt, slow and fast, into build/GROUP/BENCH_CORNER
+define at_corners
+	for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) $(1) --corner $$corner -j 2 --out build/$(2)/$(1)_$$corner || exit 1; \
+	done
+endef
+
 include $(wildcard mk/*.mk)

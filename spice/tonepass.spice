@@ -3,6 +3,7 @@
 * Sixth-order VDTA ladder band-pass filter, top level
 * ----------------------------------------------------------------------------
 
+.include vdta.spice
 .include ind_ground.spice
 .include ind_float.spice
 

@@ -66,10 +66,10 @@ def deck(bench, header, netlist, root):
         waves = {"supply": ramped("vsup"), **{f"trim{bit}": ramped(f"b{bit}*vsup") for bit in range(4)}}
         # each tone is cancelled by its own negative copy, so both stop together at a zero crossing
         source = "\n".join([
-            "vtone    emf1 vcm dc 0 ac 1 sin(0 {a} 1meg 30u)",
-            "vtoneoff emf2 emf1 sin(0 {m} 1meg 70u)",
-            "vjam     emf3 emf2 sin(0 {a} 2meg 30u)",
-            "vjamoff  emf emf3 sin(0 {m} 2meg 70u)"]).format(a=TONE_VOLTS, m=-TONE_VOLTS)
+            "vtone    emf1 vcm dc 0 ac 1 sin(0 {a} 1meg 40u)",
+            "vtoneoff emf2 emf1 sin(0 {m} 1meg 80u)",
+            "vjam     emf3 emf2 sin(0 {a} 2meg 40u)",
+            "vjamoff  emf emf3 sin(0 {m} 2meg 80u)"]).format(a=TONE_VOLTS, m=-TONE_VOLTS)
     elif bench.startswith("im3"):
         waves = STEADY
         source = "\n".join([
@@ -158,6 +158,8 @@ def stage_of(name):
 def noise_shares(totals):
     """Each stage's integrated noise, in V, from the leaf generators of ngspice's noise summary."""
     names = [name for name in totals if name.startswith("onoise_total") and name != "onoise_total"]
+    if broken := [name for name in names if not np.isfinite(totals[name])]:
+        raise MeasureError(f"ngspice gives no finite noise for {broken[0]}")
     leaves = [name for name in names if not any(other != name and other.startswith(name) for other in names)]
     shares = {}
     for name in leaves:
@@ -209,21 +211,28 @@ def run_im3_long(filter_, code):
 
 def run_function(filter_, code):
     time, (out, vcm, vdd, current) = transient(
-        filter_, "function", "10n", "100u", "0", ["v(out)", "v(vcm)", "v(vdd)", "i(vsupply)"])
+        filter_, "function", "10n", "110u", "0", ["v(out)", "v(vcm)", "v(vdd)", "i(vsupply)"])
 
-    # quiet window once VCM has settled
-    vcm_settled = measure.settle_time(time, vcm, 0.0, 0.01, final=measure.average(time, vcm, 25e-6, 30e-6))
-    if vcm_settled > 20e-6:
+    # quiet window from 30 us, once VCM and the ladder have settled
+    vcm_settled = measure.settle_time(time, vcm, 0.0, 0.01, final=measure.average(time, vcm, 35e-6, 40e-6))
+    if vcm_settled > 30e-6:
         raise MeasureError(f"VCM took {vcm_settled * 1e6:.1f} us to settle within 1 %, into the quiet window")
-    power = measure.average(time, -vdd * current, 20e-6, 30e-6)
-    quiet = measure.average(time, out, 20e-6, 30e-6)
+    power = measure.average(time, -vdd * current, 30e-6, 40e-6)
+    quiet = measure.average(time, out, 30e-6, 40e-6)
 
-    # burst from 30 to 70 us, ringdown 20 to 30 us after it
-    gain = abs(measure.tone(time, out, 1e6, 50e-6, 70e-6)) / TONE_VOLTS
-    jam = abs(measure.tone(time, out, 2e6, 50e-6, 70e-6)) / TONE_VOLTS
+    # burst from 40 to 80 us, ringdown 20 to 30 us after it
+    gain = abs(measure.tone(time, out, 1e6, 60e-6, 80e-6)) / TONE_VOLTS
+    jam = abs(measure.tone(time, out, 2e6, 60e-6, 80e-6)) / TONE_VOLTS
+
+    # Each window is taken about its own mean, so a slow shift of the DC level
+    # is printed apart as dc_shift_mv and not read as ringing.
+    burst_level = measure.average(time, out, 60e-6, 80e-6)
+    tail_level = measure.average(time, out, 100e-6, 110e-6)
+    levels = np.where(time < 90e-6, burst_level, tail_level)
     return {"tone_gain_db": 20 * np.log10(gain), "jam_gain_db": 20 * np.log10(jam),
-            "ringdown_db": measure.ringdown_db(time, out, quiet, (50e-6, 70e-6), (90e-6, 100e-6)),
-            "power_mw": power * 1e3, "vcm_settle_us": vcm_settled * 1e6, "out_dc_v": quiet}
+            "ringdown_db": measure.ringdown_db(time, out, levels, (60e-6, 80e-6), (100e-6, 110e-6)),
+            "dc_shift_mv": (tail_level - quiet) * 1e3, "power_mw": power * 1e3,
+            "vcm_settle_us": vcm_settled * 1e6, "out_dc_v": quiet}
 
 
 BENCHES = {"ac": run_ac, "im3": run_im3, "im3_long": run_im3_long, "function": run_function}

@@ -219,24 +219,26 @@ TRIM_STAGES = [
     (7, 7, 5),
 ]
 TREE_INPUT = 8          # copies in the last NMOS mirror, 1:1
-TREE_REFERENCE = 4      # tree copies in the reference diode
+TREE_REFERENCE = 32     # tree copies in the reference diode, 1/8 uA each
 
 # Cascode bias resistors in um at W = 0.35, about 1k per um.  The drop must
 # stay under the lvt threshold at ff and 105 C, where the current is largest,
 # or the input cascode leaves saturation and the mirror ratio moves.
 CASCODE_RESISTOR = [40, 40, 40, 40, 30, 30]
 
-# Tree outputs in copies; one copy carries about 1 uA at code 8 and tt
+# Tree outputs in copies; one copy carries about 1/8 uA at code 8 and tt.
+# Gs sits near 100 uS at 5 copies; the others keep the ladder's ratios to it
+# (L1 and L3 gmz feed two OTA instances, gmx five).
 TREE = [
-    ("ib_gin", 12),
-    ("ib_gs", 10),
-    ("ib_gl", 10),
-    ("ib_l1z", 20),
-    ("ib_l1x", 20),
-    ("ib_l2z", 15),
-    ("ib_l2x", 4),
-    ("ib_l3z", 20),
-    ("ib_l3x", 20),
+    ("ib_gin", 7),
+    ("ib_gs", 5),
+    ("ib_gl", 5),
+    ("ib_l1z", 10),
+    ("ib_l1x", 14),
+    ("ib_l2z", 10),
+    ("ib_l2x", 2),
+    ("ib_l3z", 10),
+    ("ib_l3x", 14),
     ("ib_buf", 10),
 ]
 
@@ -366,8 +368,8 @@ def vcm_ref():
 # buffer
 # ----------------------------------------------------------------------------
 
-BUFFER_BIAS = 2         # copies in the ibias diode
-BUFFER_SINK = 7         # copies in the sink, 3.5 x ibias
+BUFFER_BIAS = 1         # copies in the ibias diode
+BUFFER_SINK = 27        # copies in the sink, 27 x ibias
 
 
 def buffer():
@@ -375,7 +377,13 @@ def buffer():
     nlvt = "nfet_01v8_lvt"
     sheet.fet("MF", nlvt, 0, -200, 40, 0.5, 8, "vdd", "in", "out", note="about 0.7 mS at 35 uA")
     sheet.row("MB", BUFFER_BIAS, nlvt, 0, 40, 4, 1, "ibias", "ibias", "vss", note="bias diode, copies of 4/1")
-    sheet.row("MS", BUFFER_SINK, nlvt, 0, 200, 4, 1, "out", "ibias", "vss", note="sink, 3.5 x ibias")
+    sheet.row("MS", BUFFER_SINK, nlvt, 0, 200, 4, 1, "out", "sink", "vss", note="sink, 27 x ibias, about 34 uA")
+
+    # The sink copies the bias noise 27 times straight into OUT, so its gate
+    # is filtered, pole near 80 kHz.
+    sheet.resistor("RF", 360, 40, 0.35, 200, "ibias", "sink", note="about 190k")
+    sheet.mim("CF1", 720, 40, 50, 50, "sink", "vss", note="2 x 5 pF")
+    sheet.mim("CF2", 1080, 40, 50, 50, "sink", "vss")
     sheet.wire_load("CW1", 360, -200, "10f", "out")
 
     sheet.port("in", "in")
