@@ -8,7 +8,7 @@
 .include spice/ind_ground.spice
 .include spice/ind_float.spice
 
-* ibias at tt: L1 gmz 2 x 100 uS and gmx 5 x 40 uS, L2 gmz 150 uS and gmx 33 uS
+* ibias at tt: L1 gmz 4 x 100 uS and gmx 5 x 40 uS, L2 gmz 150 uS and gmx 33 uS
 .param iscale = 1
 .param vcm    = {0.55*vdd}
 
@@ -17,7 +17,7 @@ vsup   vdd  0    {vdd}
 vref   cm   0    {vcm}
 
 * grounded inductor, driven by an AC current into p
-ibzg   vdd  bzg  {1.276u*iscale}
+ibzg   vdd  bzg  {2.552u*iscale}
 ibxg   vdd  bxg  {1.795u*iscale}
 xg     pg   bzg  bxg  cm vdd 0  ind_ground
 ig     cm   pg   dc 0 ac 1

@@ -228,16 +228,16 @@ CASCODE_RESISTOR = [40, 40, 40, 40, 30, 30]
 
 # Tree outputs in copies; one copy carries about 1/8 uA at code 8 and tt.
 # Gs sits near 100 uS at 5 copies; the others keep the ladder's ratios to it
-# (L1 and L3 gmz feed two OTA instances, gmx five).
+# (L1 and L3 gmz feed four OTA instances, gmx five).
 TREE = [
     ("ib_gin", 7),
     ("ib_gs", 5),
     ("ib_gl", 5),
-    ("ib_l1z", 10),
+    ("ib_l1z", 20),
     ("ib_l1x", 14),
     ("ib_l2z", 10),
     ("ib_l2x", 2),
-    ("ib_l3z", 10),
+    ("ib_l3z", 20),
     ("ib_l3x", 14),
     ("ib_buf", 10),
 ]
