@@ -58,13 +58,18 @@ The ten faults of the first review are listed below with their coverage in the p
      - The budget left out L2's gmx stage and the buffer, which bring the total to 137 to
        153 uVrms at the fast corner.
      - eats margin
-     - L2 with CL2 = 19.8 pF, gmz = 150 uS and gmx = 33 uS. Buffer gm of 500 uS or more.
+     - L2 with CL2 = 19.8 pF, gmz = 150 uS and gmx = 33 uS. Buffer gm of 500 uS or more. The
+       OTAs came out near 6 times 4kT/gm, so L1 and L3 use the budget's fallback of
+       gmz = 400 uS.
      - noise row at every corner with each stage's share printed by the ac bench.
    * - R6
      - The fixed 1 MHz tone falls to -7.39 dB when f0 sits at 0.91 MHz with Q = 100.
      - eats margin
-     - The search aims at 1.008 MHz. Net Q of 150 or more.
-     - function row at slow and fast.
+     - The search aims at the centre of the drift. The resistor alone gives +2.9 % cold and
+       -4.5 % hot, hence 1.008 MHz in the plan, but the schematic ac runs drift +7.0 % at the
+       slow corner and -3.4 % at the fast corner, so the search aims at 0.982 MHz. Net Q of
+       150 or more.
+     - function row at slow and fast; f0 and f0_mismatch at slow and fast.
    * - R7
      - A search that sets the temperature once trims at the deck's temperature, since every
        reset restores it.
@@ -112,12 +117,13 @@ simulation showed.
      - Each reset in the trim search might draw a new mismatch sample, so the trimmed circuit
        would not be the one measured.
      - would void f0_mismatch
-     - Not seen: with the seed option in the header, ngspice draws the same sample again at
-       every reset (a witness nfet_01v8_lvt on the tt_mm models kept its threshold to ten
-       digits over four resets and an alterparam). The guard was added anyway: a witness
-       transistor's threshold is printed at the corner before the search and after the last
-       reset, and the bench fails unless they are identical.
-     - the witness check in every trimmed bench.
+     - Not seen here: with the seed option that every run's header carries, ngspice draws the
+       same sample again at each reset. A fixed-bias witness nfet_01v8_lvt on the tt_mm models
+       kept its threshold to every printed digit over a reset and an alterparam with reset. A
+       threshold does move a little with its own gate voltage, so the witness sits at a fixed
+       bias. The guard was added anyway: the bench prints the witness threshold at the corner
+       before the search and after the last reset, and fails unless they are identical.
+     - the witness check in every trimmed bench; tests/test_mismatch_reset.py.
    * - S2
      - The f0 rows are judged only on the schematic, so 1 pF on nm in the drawn core would pull
        f0 by about 7 % unseen.

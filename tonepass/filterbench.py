@@ -14,7 +14,11 @@ from . import measure
 from .measure import MeasureError
 from .ngspice import Session
 
-TARGET_HZ = 1.008e6        # centres the +2.9 % and -4.5 % drift of f0 over temperature
+# The trim aims below 1 MHz because f0 drifts from its 27 C value by +7.0 % at the
+# slow corner (-40 C) and -3.4 % at the fast corner (105 C) in the schematic ac runs,
+# more than the +2.9 % and -4.5 % that the resistor alone would give; 0.982 MHz
+# centres that measured drift.
+TARGET_HZ = 0.982e6
 TRIM_VOLTS = 1.8
 TRIM_TEMP = 27.0
 TONE_VOLTS = 12.5e-3       # 25 mVpp from the source EMF
@@ -155,15 +159,33 @@ def stage_of(name):
     return match[1][1:] if match else "bench"
 
 
-def noise_shares(totals):
-    """Each stage's integrated noise, in V, from the leaf generators of ngspice's noise summary."""
-    names = [name for name in totals if name.startswith("onoise_total") and name != "onoise_total"]
-    if broken := [name for name in names if not np.isfinite(totals[name])]:
-        raise MeasureError(f"ngspice gives no finite noise for {broken[0]}")
-    leaves = [name for name in names if not any(other != name and other.startswith(name) for other in names)]
+def noise_devices(summary):
+    """The device-level names of ngspice's noise summary; every device also lists its generators."""
+    names = [name for name in summary if name.startswith("onoise_total") and name != "onoise_total"]
+    parents = [name for name in names if any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
+    return [name for name in parents if not any(name.startswith(other + ".") or name.startswith(other + "_")
+                                                for other in parents if other != name)]
+
+
+def noise_shares(filter_, summary, chunk=100):
+    """Each stage's noise over 0.5 to 2 MHz, in V, from every device's own spectrum.
+
+    ngspice's integrated summary gives nan for a generator whose density is exactly zero at
+    some points (the body resistors of a device at zero current), so the spectra are
+    integrated here instead.
+    """
+    devices = noise_devices(summary)
+    if not devices:
+        raise MeasureError("the noise summary names no device")
     shares = {}
-    for name in leaves:
-        shares[stage_of(name)] = shares.get(stage_of(name), 0.0) + totals[name] ** 2
+    for start in range(0, len(devices), chunk):
+        group = devices[start:start + chunk]
+        path = filter_.folder / f"noise_devices{start // chunk}.txt"
+        filter_.session.send([f"wrdata {path.name} " + " ".join(name.replace("onoise_total", "onoise", 1) for name in group)])
+        data = measure.read_wrdata(path, 2 * len(group))
+        for index, name in enumerate(group):
+            value = measure.integrated_noise(data[:, 2 * index], data[:, 2 * index + 1])
+            shares[stage_of(name)] = shares.get(stage_of(name), 0.0) + value ** 2
     return {stage: np.sqrt(power) for stage, power in shares.items()}
 
 
@@ -171,18 +193,18 @@ def run_ac(filter_, code):
     freq, response = filter_.response("ac", points=200)
     band = measure.passband(freq, response)
     noise_file = filter_.folder / "noise.txt"
-    totals = filter_.session.values([
+    summary = filter_.session.values([
         "noise v(out) vemf lin 301 0.5meg 2meg 1", "print all", "setplot previous",
         f"wrdata {noise_file.name} onoise_spectrum"])
     data = measure.read_wrdata(noise_file, 2)
     midband = 10 ** (band.gain_db / 20)
-    noise = measure.integrated_noise(data[:, 0], data[:, 1]) / midband
-    shares = noise_shares(totals)
-    if abs(np.sqrt(sum(value ** 2 for value in shares.values())) - totals["onoise_total"]) > 0.02 * totals["onoise_total"]:
+    total = measure.integrated_noise(data[:, 0], data[:, 1])
+    shares = noise_shares(filter_, summary)
+    if abs(np.sqrt(sum(value ** 2 for value in shares.values())) - total) > 0.02 * total:
         raise MeasureError("the stage shares do not add up to the noise total")
     figures = {"f0_mhz": band.f0 / 1e6, "f_low_mhz": band.low / 1e6, "f_high_mhz": band.high / 1e6,
                "gain_db": band.gain_db, "reject_500k_db": band.reject_500k_db, "reject_2m_db": band.reject_2m_db,
-               "noise_uvrms": noise * 1e6}
+               "noise_uvrms": total / midband * 1e6}
     figures |= {f"noise_{stage}_uv": value / midband * 1e6 for stage, value in sorted(shares.items())}
     return figures
 
