@@ -66,7 +66,7 @@ The ten faults of the first review are listed below with their coverage in the p
      - The fixed 1 MHz tone falls to -7.39 dB when f0 sits at 0.91 MHz with Q = 100.
      - eats margin
      - The search aims at the centre of the drift. The resistor alone gives +2.9 % cold and
-       -4.5 % hot, hence 1.008 MHz in the plan, but the schematic ac runs drift +7.0 % at the
+       -4.5 % hot, hence 1.008 MHz in Tonepass architecture, section 4, but the schematic ac runs drift +7.0 % at the
        slow corner and -3.4 % at the fast corner, so the search aims at 0.982 MHz. Net Q of
        150 or more.
      - function row at slow and fast; f0 and f0_mismatch at slow and fast.

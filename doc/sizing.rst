@@ -1,3 +1,8 @@
+.. ----------------------------------------------------------------------------
+.. sizing.rst
+.. Ladder sizing model and its tables
+.. ----------------------------------------------------------------------------
+
 Sizing model
 ============
 

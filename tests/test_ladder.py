@@ -64,9 +64,9 @@ def test_ideal_ladder_figures():
     assert band.reject_2m_db == pytest.approx(40.1, abs=0.3)
 
 
-@pytest.mark.xfail(strict=True, reason="the plan's 36.8 dB differs from the 35.0 dB of the analytic Chebyshev "
+@pytest.mark.xfail(strict=True, reason="the 36.8 dB of Tonepass architecture, section 2, differs from the 35.0 dB of the analytic Chebyshev "
                                        "band-pass moved 10% low, which test_low_f0_matches_chebyshev checks")
-def test_ideal_ladder_low_f0_rejection_of_plan():
+def test_ideal_ladder_low_f0_rejection_as_planned():
     band = model.passband(model.design(0.9, ideal=True))
     assert band.reject_500k_db == pytest.approx(36.8, abs=0.3)
 

@@ -32,7 +32,32 @@ taken after trim, with the code chosen at 27 C and 1.8 V on the same corner and 
 All figures come from the transistor schematics; nothing is drawn or extracted yet.
 
 <!-- results begin -->
+Figures from `signoff run signoff/tonepass.toml`, on the schematic netlists; an empty cell was not run or not measured.
+
+| Row | Limit | tt | slow | fast | slow mismatch | fast mismatch | Unit |
+|---|---|---|---|---|---|---|---|
+| f0 | 0.9 to 1.1 | 0.9921 | 1.028 | 0.9598 |  |  | MHz |
+| f0_mismatch | 0.9 to 1.1 |  |  |  |  |  | MHz |
+| f0_stretch | 0.95 to 1.05 (stretch) | 0.9921 | 1.028 | 0.9598 |  |  | MHz |
+| gain | -7.5 to -4.5 | -6.201 | -6.336 | -5.951 |  |  | dB |
+| reject_500k | at least 30 | 42.36 | 43.64 | 41.29 |  |  | dB |
+| reject_2m | at least 30 | 38.82 | 37.18 | 40.39 |  |  | dB |
+| noise | at most 150 | 108 | 87.26 | 130.1 |  |  | uV |
+| im3 | at most -40 | -45.6 | -40.98 | -49.51 |  |  | dBc |
+| im3_stretch | at most -46 (stretch) | -45.6 | -40.98 | -49.51 |  |  | dBc |
+| function_tt | -7.5 to -4.5 | -6.189 |  |  |  |  | dB |
+| function | -7.5 to -4.5 | -6.189 | -6.489 | -6.129 |  |  | dB |
+| stability | at most -40 | -55.42 | -56.38 | -53.39 |  |  | dB |
+| power | at most 1.2 | 0.9458 |  |  |  |  | mW |
+| settle | at most 20 | 10.49 | 13.2 | 10.42 |  |  | us |
+| startup | at most 1 | 0.001791 | 0.002279 | 4.774e-05 |  |  | % |
+| model_f0 | at most 2 |  |  |  |  |  | % |
 <!-- results end -->
+
+The f0_mismatch row is empty because one of its 40 runs failed: at slow sample 12 the passband
+is distorted and the trim search stops, as the open list says. The other 39 samples of that
+run gave 0.931 to 1.084 MHz (read from each sample's bench log). The model_f0 row has no bench
+yet. The CI time of that whole sign-off run was 15 minutes on 8 cores.
 
 ## 2. Set-up
 
@@ -88,3 +113,12 @@ The targets below run from the project root.
 | `make sizing` | the ladder sizing model's tables |
 | `make im3-long` | the im3 bench with twice the settling (outside CI) |
 | `make ota-benches`, `make bias-benches` | block benches at tt, slow and fast |
+
+## 6. Open items
+
+Every row of the specification has its bench, and the whole filter runs on transistors at
+every corner. The list `signoff/pending`, which CI prints, holds what is not met or not built
+yet: the Verilog-A model and its agreement row, the drawn and extracted floating inductor,
+the planted faults, the datasheet, the crossing runs, and the block-level misses (the
+inductors' net Q at the fast corner, the OTAs' excess noise, the trim span at the fast
+corner).
