@@ -19,3 +19,5 @@ follower's 1/gm.
 **Fix.** The sink gates are fed through a res_high_po of about 190 kOhm with 10 pF of MIM
 to VSS, a pole near 80 kHz. The same run then gave 130 uV in all, with 20 uV from the
 buffer, 7 uV from the trim chain and 4 uV from the core.
+
+**Source.** Every figure here comes from the schematic netlists, in the ac bench at tt (``signoff sim signoff/tonepass.toml ac --corner tt``), before and after the fix.

@@ -21,3 +21,5 @@ and 105 C put the input cascode near the edge and moved the ratio by 2%, so the
 resistors were shortened (40 um in the trim stages, 30 um in the tree), and the cascodes
 were made 16 times wider in W/L than the copies, which raises the copies' VDS. The tree
 current now moves by 1.6 to 2.7% over the supply range.
+
+**Source.** Every figure here comes from the schematic netlists, in the bias_trim bench at tt, slow and fast (``make bias-trim``) and the supply sweeps of bias_core in the same deck.

@@ -15,3 +15,5 @@ sets ngbehavior=hsa, and the two set-ups differ by that much for these lvt devic
 
 **Fix.** The bias currents were found again with the header and start-up file that signoff
 writes for its runs. Every figure of the OTA testbenches now comes from signoff sim.
+
+**Source.** Every figure here comes from the schematic netlists, in the ota_diso bench (``make ota-diso``).

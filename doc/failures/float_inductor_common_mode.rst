@@ -17,3 +17,5 @@ systematic current moves both ports towards a rail and some stages leave saturat
 **Fix.** The testbench holds (p + n) / 2 at VCM with an ideal common-mode servo that draws
 equal currents from both ports and does not load the differential impedance. In the
 filter, n1 has Gs and L1 to VCM, which gives the same path.
+
+**Source.** Every figure here comes from the schematic netlists, in the inductor bench at fast (``make ota-inductor``).

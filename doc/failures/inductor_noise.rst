@@ -18,3 +18,5 @@ falls as gmz rises.
 that the budget names. L is unchanged, and so are the z-node swing and the net Q, since CL
 and the z-node conductance both double. The fast corner then gave 130 uV, tt 108 uV and
 slow 88 uV, for 72 uA more supply current.
+
+**Source.** Every figure here comes from the schematic netlists, in the ac bench at tt, slow and fast (``signoff sim signoff/tonepass.toml ac --corner CORNER``), before and after the fix.

@@ -20,3 +20,5 @@ fast corners.
 **Fix.** Every device that sets a ratio is a repeated copy of one geometry (bias_core MN2,
 the trim stages, the tree and the buffer mirror). Cascodes, which do not set a ratio, stay
 single devices with nf.
+
+**Source.** Every figure here comes from the schematic netlists, in the bias_trim bench at tt, slow and fast (``make bias-trim``).

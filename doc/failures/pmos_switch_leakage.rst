@@ -17,3 +17,5 @@ same width leaks about 13 nA, and a pfet_01v8 leaks pA.
 
 **Fix.** The switched copies (L = 4) are turned off at their own gates, the transmission
 gates use L = 2, and the off clamps are pfet_01v8 and nfet_01v8.
+
+**Source.** Every figure here comes from the schematic netlists, in the bias_trim bench at fast (``make bias-trim``).

@@ -19,3 +19,5 @@ as ringing.
 from 40 to 80 us, and the ringdown takes each window about its own mean. The difference of
 the DC level before and after the burst is printed apart as dc_shift_mv, so that it stays
 visible. The tt run then gave -56 dB with a DC shift of 0.02 mV.
+
+**Source.** Every figure here comes from the schematic netlists, in the function bench at tt (``signoff sim signoff/tonepass.toml function --corner tt``), before and after the fix.

@@ -17,3 +17,5 @@ current of the pull-up MPS1 once VDD was above about 1.7 V. The kick node sat at
 **Fix.** MNS2 is 4/0.5. The kick node now stays below 20 mV at every corner from 1.62 to
 1.98 V. The supply shift of the tree current is printed by the bias_trim testbench
 (supply_shift_pct).
+
+**Source.** Every figure here comes from the schematic netlists, in the bias_trim bench at tt (``make bias-trim``).

@@ -24,3 +24,5 @@ is already near Q = 150, so the spread between slow and fast stays wider than th
 mirror's own VSG, for example a self-biased cascode with its drop taken from the signal
 current, or the loss must be set by a gm-tracking element rather than by output
 resistance.
+
+**Source.** Every figure here comes from the schematic netlists, in the inductor bench at tt, slow and fast (``make ota-inductor``).
