@@ -41,8 +41,8 @@ sizing:
 	$(PYTHON) -m tonepass.ladder
 
 results:
-	$(PYTHON) -m tonepass.results build/signoff/tonepass/spec/values.csv \
-	    signoff/tonepass.limits.toml README.md
+	$(PYTHON) -m tonepass.results build/signoff/tonepass/spec/values.csv README.md \
+	    signoff/tonepass.limits.toml signoff/tonepass.toml
 
 # twice the settling of im3; it must agree with im3 within 1 dB
 im3-long: netlist

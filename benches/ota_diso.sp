@@ -4,9 +4,9 @@
 * Block testbench of the z-stage transconductor
 * ----------------------------------------------------------------------------
 
-* ibias per stage at tt: Gs, Gl and each of the two L1 and L3 gmz copies
+* ibias per stage at tt: Gs, Gl and each of the four L1 and L3 gmz copies
 * 100 uS, Gin 120 uS, L2 gmz 150 uS. iscale moves them all, as a bias tree
-* would.
+* would. vdsb is the smaller drain-source voltage of pair B.
 .param iscale = 1
 .param ib     = 1u
 .param vcm    = {0.55*vdd}
@@ -42,7 +42,7 @@ vout3  out3 cm   dc 0 ac 1
 * ----------------------------------------------------------------------------
 
 set names  = ( gs gin l2 )
-set points = ( 0.638u 0.859u 1.293u )
+set points = ( 1.877u 2.53u 3.81u )
 set k = 1
 
 foreach stage $names
@@ -52,6 +52,9 @@ foreach stage $names
   op
   let supply_ua = -i(vsup) * 1e6 / 3
   echo "supply_{$stage}_ua = $&supply_ua"
+  let vdsb_mv = min(v(x1.nl), v(x1.nr)) - v(x1.sb)
+  let vdsb_mv = vdsb_mv * 1e3
+  echo "vdsb_{$stage}_mv = $&vdsb_mv"
 
   ac lin 1 1meg 1meg
   let gm_us = mag(vout1#branch) * 1e6
@@ -85,7 +88,7 @@ end
 * ----------------------------------------------------------------------------
 
 set names  = ( l2 gs )
-set points = ( 1.293u 0.638u )
+set points = ( 3.81u 1.877u )
 set tones  = ( 29m 12.5m )
 set k = 1
 

@@ -4,8 +4,10 @@
 * Block testbench of the x-stage transconductor
 * ----------------------------------------------------------------------------
 
-* ibias per stage at tt: L2 gmx 33 uS, and 40 uS for each of the five
-* copies that make the 200 uS gmx of L1 and L3.
+* ibias per stage at tt: L2 gmx 33 uS, and 33.3 uS for each of the six
+* copies that make the 200 uS gmx of L1 and L3. IM3 tones are the in-filter
+* swings, 70 mV peak across L2 gmx and 35 mV across L1 and L3 gmx. vdsb is
+* the smallest drain-source voltage of pair B.
 .param iscale = 1
 .param ib     = 1u
 .param vcm    = {0.55*vdd}
@@ -44,7 +46,7 @@ voutn3 outn3 cm  0
 * ----------------------------------------------------------------------------
 
 set names  = ( l2 l1 )
-set points = ( 0.256u 0.359u )
+set points = ( 1.667u 1.694u )
 set k = 1
 
 foreach stage $names
@@ -54,6 +56,9 @@ foreach stage $names
   op
   let supply_ua = -i(vsup) * 1e6 / 3
   echo "supply_{$stage}_ua = $&supply_ua"
+  let vdsb_mv = min(min(v(x1.nlp), v(x1.nrp)), min(v(x1.nln), v(x1.nrn))) - v(x1.sb)
+  let vdsb_mv = vdsb_mv * 1e3
+  echo "vdsb_{$stage}_mv = $&vdsb_mv"
 
   ac lin 1 1meg 1meg
   let gmp_us = mag(voutp1#branch) * 1e6
@@ -90,10 +95,12 @@ end
 * IM3 with two tones, 5 us settling and a 20 us coherent record
 * ----------------------------------------------------------------------------
 
+set tones = ( 35m 17.5m )
 set k = 1
 
 foreach stage $names
   alterparam ib = $points[$k]
+  alterparam amp = $tones[$k]
   reset
 
   tran 2.5n 25u 5u 2.5n

@@ -33,20 +33,41 @@ xtrim iout trim3 trim2 trim1 trim0 ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2
 + ib_l3z ib_l3x ib_buf vdd 0 bias_trim
 
 * ----------------------------------------------------------------------------
-* Block ibias inputs
+* Loads
 * ----------------------------------------------------------------------------
 
+* Each output sees the bias diodes it feeds in the filter (units of 2.5/2 in
+* ota_diso, 0.75/2 in ota_sido) and the gates of their tails and sinks as
+* MOS capacitors, which slow the start more than the diodes do.
+.param units=6 gates=54 dw=2.5 dl=2 xw=0.75 xl=2
+
 vsense ib_l1z load_l1z 0
-xload_l1z load_l1z load_l1z 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_gin ib_gin ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_gs  ib_gs  ib_gs  0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_gl  ib_gl  ib_gl  0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_l1x ib_l1x ib_l1x 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_l2z ib_l2z ib_l2z 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_l2x ib_l2x ib_l2x 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_l3z ib_l3z ib_l3z 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_l3x ib_l3x ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
-xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xdl1z load_l1z load_l1z 0 0 sky130_fd_pr__nfet_01v8_lvt W={4*units*dw} L={dl} nf={4*units}
+xcl1z 0 load_l1z 0 0 sky130_fd_pr__nfet_01v8_lvt W={4*gates*dw} L={dl} nf={4*gates}
+
+* terminations
+xdgin ib_gin ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
+xcgin 0 ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={gates*dw} L={dl} nf={gates}
+xdgs  ib_gs ib_gs 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
+xcgs  0 ib_gs 0 0 sky130_fd_pr__nfet_01v8_lvt W={gates*dw} L={dl} nf={gates}
+xdgl  ib_gl ib_gl 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
+xcgl  0 ib_gl 0 0 sky130_fd_pr__nfet_01v8_lvt W={gates*dw} L={dl} nf={gates}
+
+* inductors
+xdl1x ib_l1x ib_l1x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*units*xw} L={xl} nf={6*units}
+xcl1x 0 ib_l1x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*gates*xw} L={xl} nf={6*gates}
+xdl2z ib_l2z ib_l2z 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
+xcl2z 0 ib_l2z 0 0 sky130_fd_pr__nfet_01v8_lvt W={gates*dw} L={dl} nf={gates}
+xdl2x ib_l2x ib_l2x 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*xw} L={xl} nf={units}
+xcl2x 0 ib_l2x 0 0 sky130_fd_pr__nfet_01v8_lvt W={gates*xw} L={xl} nf={gates}
+xdl3z ib_l3z ib_l3z 0 0 sky130_fd_pr__nfet_01v8_lvt W={4*units*dw} L={dl} nf={4*units}
+xcl3z 0 ib_l3z 0 0 sky130_fd_pr__nfet_01v8_lvt W={4*gates*dw} L={dl} nf={4*gates}
+xdl3x ib_l3x ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*units*xw} L={xl} nf={6*units}
+xcl3x 0 ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*gates*xw} L={xl} nf={6*gates}
+
+* output buffer, input at VCM
+xbuf  vcm out ib_buf vdd 0 buffer
+vcm   vcm 0 dc {0.55*vdd} pwl(0 0 {ramp} {0.55*vdd})
 
 .nodeset v(xcore.ngate)=0.5 v(xcore.pgate)={vdd-0.7}
 

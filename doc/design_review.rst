@@ -33,27 +33,29 @@ The ten faults of the first review are listed below with their coverage in the p
      - IM3 budgeted at OUT by the sizing model at f0 of 0.9, 1.0 and 1.1 MHz. L1 and L3 use
        gmx = 200 uS with CL = 12.6 pF. The largest-swing stages are cross-coupled pairs.
      - im3 row at every corner; the ladder model test that feeds known stage terms through the
-       ladder; the OTA bench printing each stage's IM3 at its own swing.
+       ladder; the OTA benches print each stage's IM3 at its own swing (printed outside CI, by
+       ``make ota-benches``).
    * - R2
      - At the slow corner the buffer's body effect, an inductor Q of 100, a unit Gin and 0.9 pF
        on nm give -8.3 dB.
      - blocks gain
      - Gin set by its own bias, about 1.2 Gs. At most 0.3 pF on nm. Net Q of 150 or more.
-     - gain row at every corner; buffer bench; inductor bench printing L and Q.
+     - gain row at every corner; the loss row of the drawn floating inductor at every corner;
+       the buffer and inductor benches (printed outside CI).
    * - R3
      - A linear 4-bit DAC has its widest f0 step (5.4 to 7.3 %) at the low codes that the fast
        passives need, so f0 reaches 0.894 MHz hot at 1.98 V.
      - eats margin
      - Geometric trim by cascaded switched mirrors of ratio r, r^2, r^4 and r^8.
-     - bias_trim bench printing the largest f0 step on the slow and fast passives; f0_mismatch
-       at fast.
+     - f0_mismatch at fast; the span bench on the whole filter printing every code's f0 and the
+       largest step on each process (printed outside CI, by ``make trim-span``).
    * - R4
      - VCM reaches n3 with a gain of 6.6 at 1 MHz, so a weak divider adds 91 uVrms.
      - eats margin
      - vcm_ref at 25 kOhm or less with 50 pF of MIM. VCM is counted in the noise and gain
        budgets.
-     - noise row at every corner, with the divider's share printed by the ac bench; vcm_ref
-       bench.
+     - noise row at every corner, with the divider's share printed by the ac bench; the
+       vcm_ref bench (printed outside CI).
    * - R5
      - The budget left out L2's gmx stage and the buffer, which bring the total to 137 to
        153 uVrms at the fast corner.
@@ -83,7 +85,8 @@ The ten faults of the first review are listed below with their coverage in the p
        negative Q.
      - minor
      - One net rule: Q between 150 and 1000 at 1 MHz at every corner.
-     - inductor bench at each corner.
+     - the loss row of the drawn floating inductor, within 0.67 % of either sign at every
+       corner; the grounded inductor's loss from the inductor bench (printed outside CI).
    * - R9
      - The slowest pole lies 25 kHz from the 0.85 MHz product, so a record 10 us after the
        tones reads the settling tail.

@@ -3,7 +3,7 @@
 # Block benches of the bias, reference and buffer cells
 # ----------------------------------------------------------------------------
 
-.PHONY: bias-schematics bias-startup bias-trim bias-buffer bias-vcm bias-benches
+.PHONY: bias-schematics bias-startup bias-trim bias-span bias-buffer bias-vcm bias-benches
 
 # Rewrites the four schematics from their size tables
 bias-schematics:
@@ -13,11 +13,16 @@ bias-schematics:
 # Benches, each at tt, slow and fast
 # ----------------------------------------------------------------------------
 
-bias-startup: build/netlist/bias_core.spice build/netlist/bias_trim.spice
+bias-startup: build/netlist/bias_core.spice build/netlist/bias_trim.spice build/netlist/buffer.spice
 	$(call at_corners,startup,bias)
 
-bias-trim: build/netlist/bias_core.spice build/netlist/bias_trim.spice
+bias-trim: netlist
 	$(call at_corners,bias_trim,bias)
+
+# f0 of every code in the whole filter at 27 C and 1.8 V, about 15 minutes a
+# corner
+bias-span: netlist
+	$(call at_corners,span,bias)
 
 bias-buffer: build/netlist/buffer.spice
 	$(call at_corners,buffer,bias)

@@ -1,28 +1,40 @@
 * ----------------------------------------------------------------------------
 * ind_float.spice
-* Floating VDTA inductor between p and n
+* Floating VDTA inductor between p and n, drawn core
 * ----------------------------------------------------------------------------
+
+* This is the drawn cell's schematic for LVS, so it carries no wire loads. In
+* the filter it is always the extracted layout that is simulated.
 
 .subckt ind_float p n ibz ibx vcm vdd vss
 
-* core, xn back to p and xp to n
-xcore  p n z n p ibz ibx vcm vdd vss   vdta
+* gmz stage, gmz (p - n) into z
+xz     p n z ibz vdd vss             ota_diso
 
-* CL2 = 19.8 pF, perimeter included
-xcl1   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl2   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl3   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl4   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl5   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl6   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl7   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl8   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl9   z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl10  z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
-xcl11  z vss  sky130_fd_pr__cap_mim_m3_1  W=29.8 L=29.8 MF=1 m=1
+* gmx stage, xn back to p and xp to n
+xx     z vcm n p ibx vdd vss         ota_sido
 
-* wire load estimates
-cwz    z vss  20f
-cwn    n vss  20f
+* Series resistor of CL2, three res_high_po_5p73 units of L = 1 in parallel:
+* 43 Ohm at tt, 48 at slow, 38 at fast, heads included. Its omega CL2 Rs adds
+* +0.55 % of loss at tt and offsets the excess phase of the two OTAs and of
+* the wiring, which alone give -0.53 % on the extracted cell.
+xrs1   z   zc   vss  sky130_fd_pr__res_high_po_5p73  L=1 mult=1 m=1
+xrs2   z   zc   vss  sky130_fd_pr__res_high_po_5p73  L=1 mult=1 m=1
+xrs3   z   zc   vss  sky130_fd_pr__res_high_po_5p73  L=1 mult=1 m=1
+
+* CL2, 11 units of 29.1 um. With Magic's fringe and straps (0.90 pF on the
+* top plates) the extracted cell holds 19.8 pF and L = 4.05 mH at tt, the
+* design value. This schematic lacks that fringe, so it reads 3.86 mH.
+xcl1   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl2   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl3   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl4   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl5   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl6   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl7   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl8   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl9   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl10  zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
+xcl11  zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
 
 .ends ind_float

@@ -5,7 +5,6 @@
 
 .include vdta.spice
 .include ind_ground.spice
-.include ind_float.spice
 
 .subckt tonepass vdd vss in out vcm trim3 trim2 trim1 trim0
 
@@ -26,6 +25,7 @@ xvcm    vcm vdd vss                                      vcm_ref
 * Gin is set by its own bias, about 1.2 Gs, to make up buffer and inductor loss
 xgin    in vcm n1 ib_gin vdd vss                         ota_diso
 xgs     vcm n1 n1 ib_gs vdd vss                          ota_diso
+cwn1    n1 vss  20f
 
 * C1, 80.4 pF less about 1 pF of node parasitics
 xc1a    n1 vss  sky130_fd_pr__cap_mim_m3_1 w=97.7 l=97.7
@@ -38,6 +38,7 @@ xl1     n1 ib_l1z ib_l1x vcm vdd vss                     ind_ground
 * Series branch
 * ----------------------------------------------------------------------------
 
+* ind_float is a drawn cell, so signoff supplies it with the leaf cells
 xl2     n1 nm ib_l2z ib_l2x vcm vdd vss                  ind_float
 
 * C2, 6.4 pF with its bottom plate on n3 to keep nm light
@@ -53,6 +54,7 @@ xc3c    n3 vss  sky130_fd_pr__cap_mim_m3_1 w=97.7 l=97.7
 xc3d    n3 vss  sky130_fd_pr__cap_mim_m3_1 w=97.7 l=97.7
 xl3     n3 ib_l3z ib_l3x vcm vdd vss                     ind_ground
 xgl     vcm n3 n3 ib_gl vdd vss                          ota_diso
+cwn3    n3 vss  10f
 
 * ----------------------------------------------------------------------------
 * Output

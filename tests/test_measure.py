@@ -10,7 +10,8 @@ import pytest
 from scipy import signal
 
 from tonepass.measure import (MeasureError, average, im3_dbc, integrated_noise, nearest_code, passband,
-                              read_wrdata, ringdown_db, search_code, settle_time, tone, worst)
+                              read_wrdata, ringdown_db, search_code, settle_time, tone, trim_residual_pct,
+                              trim_span, worst)
 
 # ----------------------------------------------------------------------------
 # Reference responses
@@ -35,12 +36,26 @@ def biquad_db(f0, q, frequency):
     return -10 * math.log10(1 + (q * ratio) ** 2)
 
 
-def chebyshev(f0=1e6, bandwidth=400e3, freq=SWEEP):
-    """Third-order 1 dB Chebyshev turned into a band-pass, peak 0.5 as in a doubly terminated ladder."""
+def chebyshev(f0=1e6, bandwidth=400e3, freq=SWEEP, ripple=1.0):
+    """Third-order Chebyshev turned into a band-pass, peak 0.5 as in a doubly terminated ladder."""
     omega, width = 2 * np.pi * f0, 2 * np.pi * bandwidth
     low = (math.sqrt(width ** 2 + 4 * omega ** 2) - width) / 2
-    numerator, denominator = signal.cheby1(3, 1, [low, low + width], "bandpass", analog=True)
+    numerator, denominator = signal.cheby1(3, ripple, [low, low + width], "bandpass", analog=True)
     return 0.5 * signal.freqs(numerator, denominator, 2 * np.pi * freq)[1]
+
+
+def two_lobes(first, second, dip, lobes=(0.9e6, 1.1e6), freq=SWEEP):
+    """Magnitude with lobes of the given dB levels and a cosine dip midway, parabolic skirts."""
+    u = np.log(freq)
+    u_first, u_second = np.log(lobes)
+    middle = (u_first + u_second) / 2
+    level = np.select(
+        [u < u_first, u < middle, u < u_second],
+        [first - 300 * (u - u_first) ** 2,
+         dip + (first - dip) * (1 + np.cos(np.pi * (u - u_first) / (middle - u_first))) / 2,
+         dip + (second - dip) * (1 - np.cos(np.pi * (u - middle) / (u_second - middle))) / 2],
+        second - 300 * (u - u_second) ** 2)
+    return 10 ** (level / 20)
 
 
 # ----------------------------------------------------------------------------
@@ -136,6 +151,67 @@ def test_passband_chebyshev():
     assert band.gain_db == pytest.approx(-6.0206, abs=0.01)
     assert band.reject_500k_db == pytest.approx(band.reject_2m_db, abs=0.05)
     assert band.high - band.low > 400e3
+
+
+@pytest.mark.parametrize("ripple", [1.0, 2.0])
+def test_passband_chebyshev_ripple(ripple):
+    assert passband(SWEEP, chebyshev(ripple=ripple)).ripple_db == pytest.approx(ripple, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple", [1.0, 2.0])
+@pytest.mark.parametrize("f0", [0.95e6, 1.013e6])
+def test_passband_ripple_at_bench_resolution(ripple, f0):
+    # 200 points a decade from 0.2 to 5 MHz, as the ac bench sweeps
+    freq = np.geomspace(0.2e6, 5e6, 281)
+    assert passband(freq, chebyshev(f0, ripple=ripple, freq=freq)).ripple_db == pytest.approx(ripple, abs=0.03)
+
+
+def test_passband_single_peak_has_no_ripple():
+    assert passband(SWEEP, biquad(1e6, 2.5)).ripple_db == 0.0
+
+
+@pytest.mark.parametrize("first, second", [(0.0, -1.0), (-1.0, 0.0)], ids=["higher below", "higher above"])
+def test_passband_ripple_of_unequal_lobes(first, second):
+    # the higher lobe over the dip, not the lower lobe and not the -3 dB edge
+    band = passband(SWEEP, two_lobes(first, second, dip=-2.5))
+    assert band.ripple_db == pytest.approx(2.5, abs=0.01)
+    assert band.low < 0.9e6 and band.high > 1.1e6
+
+
+@pytest.mark.parametrize("first, second", [(0.0, -1.0), (-1.0, 0.0)], ids=["outer lobe above", "outer lobe below"])
+def test_passband_lobe_outside_edges(first, second):
+    # a 4.5 dB dip splits the band, so the edges close about the higher lobe alone
+    with pytest.raises(MeasureError, match="lobe"):
+        passband(SWEEP, two_lobes(first, second, dip=-4.5))
+
+
+def test_passband_chebyshev_with_deep_ripple():
+    with pytest.raises(MeasureError, match="lobe"):
+        passband(SWEEP, chebyshev(ripple=4.0))
+
+
+@pytest.mark.parametrize("first, second", [(0.0, -5.0), (-5.0, 0.0)], ids=["low lobe above", "low lobe below"])
+def test_passband_lobe_more_than_3_db_down(first, second):
+    # a lobe 5 dB down lies outside the band but does not reach it
+    band = passband(SWEEP, two_lobes(first, second, dip=-10.0))
+    assert band.ripple_db == 0.0
+    centre = 0.9e6 if first == 0 else 1.1e6
+    assert band.low < centre < band.high
+    assert band.high / band.low < 1.2
+
+
+def test_passband_ripple_garbled():
+    response = chebyshev()
+    response[SWEEP.searchsorted(1e6)] = np.nan
+    with pytest.raises(MeasureError):
+        passband(SWEEP, response)
+    response[SWEEP.searchsorted(1e6)] = np.inf
+    with pytest.raises(MeasureError):
+        passband(SWEEP, response)
+    with pytest.raises(MeasureError):
+        passband(SWEEP, np.full(SWEEP.shape, 0.5))
+    with pytest.raises(MeasureError):
+        passband(SWEEP, ["0.5"] * 1999 + ["x", "y"])
 
 
 def test_passband_accepts_magnitude():
@@ -396,7 +472,7 @@ def counted(table):
     return evaluate, calls
 
 
-@pytest.mark.parametrize("target", [0.5e6, 0.73e6, 0.9e6, 0.99e6, 1.008e6, 1.02e6, 1.2e6, 1.3e6, 2e6])
+@pytest.mark.parametrize("target", [0.72e6, 0.73e6, 0.9e6, 0.99e6, 1.008e6, 1.02e6, 1.2e6, 1.3e6, 1.32e6])
 def test_search_code_matches_nearest(target):
     evaluate, calls = counted(F0_BY_CODE)
     code, evaluated = search_code(evaluate, target)
@@ -421,6 +497,102 @@ def test_search_code_every_answer():
         evaluate, calls = counted(F0_BY_CODE)
         assert search_code(evaluate, F0_BY_CODE[answer] * 1.001)[0] == answer
         assert len(calls) <= 6
+
+
+def test_residual_known_values():
+    assert trim_residual_pct(1.0e6, 0.982e6) == pytest.approx(100 * 0.018 / 0.982, rel=1e-9)
+    assert trim_residual_pct(0.97e6, 0.982e6) == pytest.approx(-100 * 0.012 / 0.982, rel=1e-9)
+    with pytest.raises(MeasureError):
+        trim_residual_pct(float("nan"), 0.982e6)
+    with pytest.raises(MeasureError):
+        trim_residual_pct(1e6, 0.0)
+
+
+@pytest.mark.parametrize("target", [0.9e6, 1.008e6, 1.2e6])
+def test_search_code_residual(target):
+    code, evaluated = search_code(counted(F0_BY_CODE)[0], target)
+    residual = trim_residual_pct(evaluated[code], target)
+    assert residual == pytest.approx(100 * (F0_BY_CODE[code] / target - 1), rel=1e-12)
+    assert abs(residual) <= 2.0
+
+
+# Steps of 2 % at the bottom and 6 % at the top, and the reverse, so that each
+# end must be judged by its own step and not the other end's.
+NARROW_LOW = {code: 0.8e6 * math.prod(1.02 + 0.04 * step / 14 for step in range(code)) for code in range(16)}
+NARROW_HIGH = {code: 0.8e6 * math.prod(1.06 - 0.04 * step / 14 for step in range(code)) for code in range(16)}
+
+
+@pytest.mark.parametrize("table, end, inside", [
+    (NARROW_LOW, 15, 0.4), (NARROW_LOW, 0, 0.4), (NARROW_HIGH, 15, 0.4), (NARROW_HIGH, 0, 0.4)],
+    ids=["narrow low, above", "narrow low, below", "narrow high, above", "narrow high, below"])
+def test_search_code_end_within_half_step(table, end, inside):
+    neighbour = 14 if end == 15 else 1
+    step = abs(table[end] - table[neighbour])
+    target = table[end] + math.copysign(inside * step, table[end] - table[neighbour])
+    code, evaluated = search_code(counted(table)[0], target)
+    assert code == end
+    assert trim_residual_pct(evaluated[code], target) == pytest.approx(100 * (table[end] / target - 1))
+
+
+@pytest.mark.parametrize("table, end", [(NARROW_LOW, 15), (NARROW_LOW, 0), (NARROW_HIGH, 15), (NARROW_HIGH, 0)],
+                         ids=["narrow low, above", "narrow low, below", "narrow high, above", "narrow high, below"])
+def test_search_code_saturated(table, end):
+    neighbour = 14 if end == 15 else 1
+    step = abs(table[end] - table[neighbour])
+    target = table[end] + math.copysign(0.6 * step, table[end] - table[neighbour])
+    evaluate, calls = counted(table)
+    with pytest.raises(MeasureError, match=f"code {end} is saturated"):
+        search_code(evaluate, target)
+    assert end in calls and neighbour in calls
+
+
+def test_search_code_saturation_uses_its_own_end_step():
+    # 0.6 of the bottom step of NARROW_LOW is 0.2 of its top step, and the reverse
+    low_step = NARROW_LOW[1] - NARROW_LOW[0]
+    high_step = NARROW_LOW[15] - NARROW_LOW[14]
+    assert high_step > 2.5 * low_step
+    assert search_code(counted(NARROW_LOW)[0], NARROW_LOW[15] + 0.6 * low_step)[0] == 15
+    with pytest.raises(MeasureError, match="saturated"):
+        search_code(counted(NARROW_LOW)[0], NARROW_LOW[0] - 0.6 * low_step)
+
+
+@pytest.mark.parametrize("target", [0.5e6, 1.0e6, 2.0e6], ids=["below", "inside", "above"])
+def test_search_code_falling_f0(target):
+    falling = {code: 1.3e6 / 1.04 ** code for code in range(16)}
+    with pytest.raises(MeasureError, match="does not rise"):
+        search_code(counted(falling)[0], target)
+
+
+def test_search_code_one_code():
+    with pytest.raises(MeasureError):
+        search_code(counted(F0_BY_CODE)[0], 0.73e6, codes=[0])
+
+
+def test_trim_span_geometric():
+    figures = trim_span(F0_BY_CODE)
+    assert figures["span_ratio"] == pytest.approx(1.04 ** 15, rel=1e-9)
+    assert figures["step_max_pct"] == pytest.approx(4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("wide", [2, 12], ids=["early", "late"])
+def test_trim_span_largest_step(wide):
+    table = {code: 0.8e6 * 1.03 ** code * (1.05 if code > wide else 1.0) for code in range(16)}
+    figures = trim_span(table)
+    assert figures["step_max_pct"] == pytest.approx(100 * (1.03 * 1.05 - 1), rel=1e-9)
+    assert figures["span_ratio"] == pytest.approx(1.03 ** 15 * 1.05, rel=1e-9)
+
+
+def test_trim_span_bad_input():
+    with pytest.raises(MeasureError, match="does not rise"):
+        trim_span({code: 1.3e6 / 1.04 ** code for code in range(16)})
+    with pytest.raises(MeasureError):
+        trim_span({**F0_BY_CODE, 7: float("nan")})
+    with pytest.raises(MeasureError):
+        trim_span({code: f0 for code, f0 in F0_BY_CODE.items() if code != 7})
+    with pytest.raises(MeasureError):
+        trim_span({0: 1e6})
+    with pytest.raises(MeasureError):
+        trim_span({**F0_BY_CODE, 3: "garbled"})
 
 
 def test_search_code_not_rising():

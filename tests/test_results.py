@@ -30,10 +30,11 @@ def test_worst_per_corner_in_both_orders(tmp_path):
 def test_table_lands_between_the_markers(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text(f"# Title\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
-    assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(LIMITS), str(readme)]) == 0
+    assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(readme), str(LIMITS)]) == 0
     text = readme.read_text()
     assert "old" not in text and "after" in text
     assert "| f0 | 0.9 to 1.1 | 1.004 | 0.93 |" in text
+    assert text.count("| schematic |") >= 1
 
 
 def test_missing_or_foreign_values_fail(tmp_path):
@@ -48,3 +49,10 @@ def test_missing_or_foreign_values_fail(tmp_path):
     garbled.write_text("row,where,value,unit,netlist\nf0,tt,one,MHz,schematic\n")
     with pytest.raises(MeasureError):
         results.worst_by_corner(garbled, rows)
+
+
+def test_project_rows_join_the_locked_ones(tmp_path):
+    rows = results.limits(LIMITS, ROOT / "signoff/tonepass.toml")
+    assert "f0_mismatch" in rows and "ripple_mismatch" in rows
+    with pytest.raises(MeasureError):
+        results.limits(LIMITS, LIMITS)

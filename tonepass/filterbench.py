@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # filterbench.py
-# Trimmed filter benches: ac, im3 and function
+# Trimmed filter benches and the trim span
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -22,7 +23,8 @@ TARGET_HZ = 0.982e6
 TRIM_VOLTS = 1.8
 TRIM_TEMP = 27.0
 TONE_VOLTS = 12.5e-3       # 25 mVpp from the source EMF
-WITNESS = ["@r.xwitness_r.rbody[temp]", "@m.xwitness_m.msky130_fd_pr__nfet_01v8_lvt[vth]"]
+WITNESS = ["@r.xwitness_r.rbody[temp]", "@m.xwitness_m.msky130_fd_pr__nfet_01v8_lvt[vth]", "v(vdd)"]
+SUPPLY_TOLERANCE = 1e-3
 
 # ----------------------------------------------------------------------------
 # Testbench around the filter
@@ -99,31 +101,52 @@ def code_bits(code):
     return [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(4)]
 
 
+def code_levels(code, volts):
+    return [f"alter vtrim{bit} dc = {((code >> bit) & 1) * volts:g}" for bit in range(4)]
+
+
 class Trimmed:
     """A loaded filter whose trim code is chosen at 27 C and 1.8 V, then measured at its corner."""
 
-    def __init__(self, session, folder, vdd, temp):
+    def __init__(self, session, folder, vdd, temp, ramped=False):
         self.session, self.folder, self.vdd, self.temp = session, Path(folder), vdd, temp
+        self.ramped = ramped
+        self.volts = vdd
         self.vth = None
 
     def witness(self, temp):
         values = self.session.values(["op", "print " + " ".join(WITNESS)])
-        seen_temp, vth = values.get(WITNESS[0].lower()), values.get(WITNESS[1].lower())
-        if seen_temp is None or vth is None:
+        seen_temp, vth, supply = (values.get(name.lower()) for name in WITNESS)
+        if seen_temp is None or vth is None or supply is None:
             raise MeasureError("the witnesses printed nothing")
+        if not all(math.isfinite(value) for value in (seen_temp, vth, supply)):
+            raise MeasureError(f"a witness is not finite: {seen_temp} C, {vth} V threshold, {supply} V supply")
         if abs(seen_temp - temp) > 0.01:
             raise MeasureError(f"the witness resistor reads {seen_temp:g} C where {temp:g} C was meant")
+        if abs(supply - self.volts) > SUPPLY_TOLERANCE:
+            raise MeasureError(f"the supply reads {supply:.6g} V where {self.volts:g} V was meant")
         # a reset that drew a new mismatch sample would move the witness threshold
         if self.vth is not None and vth != self.vth.get(temp, vth):
             raise MeasureError(f"the witness threshold moved from {self.vth[temp]:.9g} to {vth:.9g} V: a new mismatch sample")
         self.vth = (self.vth or {}) | {temp: vth}
         return vth
 
+    # A reset parses the whole deck again, which costs most of a run on the
+    # full filter, so the search alters the sources' DC levels and the
+    # temperature in place. Without temp the temperature stays as it was.
     def set_code(self, code, volts, temp=None):
-        commands = code_bits(code) + [f"alterparam vsup = {volts:g}", "reset"]
+        commands = code_levels(code, volts) + [f"alter vsupply dc = {volts:g}"]
         if temp is not None:
             commands.append(f"option temp = {temp:g}")
         self.session.send(commands)
+        self.volts = volts
+
+    # The ramps of the function bench take their levels from parameters, so
+    # its measurement sets them and parses again, which restores the corner's
+    # temperature.
+    def reparse_at(self, code, volts):
+        self.session.send(code_bits(code) + [f"alterparam vsup = {volts:g}", "reset"])
+        self.volts = volts
 
     def response(self, name, points=100):
         path = self.folder / f"{name}.txt"
@@ -135,7 +158,10 @@ class Trimmed:
         self.set_code(code, TRIM_VOLTS, TRIM_TEMP)
         self.witness(TRIM_TEMP)
         freq, response = self.response(f"search_code{code}")
-        return measure.passband(freq, response).f0
+        try:
+            return measure.passband(freq, response).f0
+        except MeasureError as error:
+            raise MeasureError(f"code {code} at {TRIM_TEMP:g} C: {error}") from error
 
     def search(self):
         self.witness(self.temp)
@@ -144,8 +170,15 @@ class Trimmed:
             raise MeasureError("the search and the nearest code disagree")
         return code, seen
 
+    def span(self):
+        self.witness(self.temp)
+        return {code: self.f0_at_trim(code) for code in range(16)}
+
     def at_corner(self, code):
-        self.set_code(code, self.vdd)
+        if self.ramped:
+            self.reparse_at(code, self.vdd)
+        else:
+            self.set_code(code, self.vdd, self.temp)
         self.witness(self.temp)
 
 
@@ -203,7 +236,8 @@ def run_ac(filter_, code):
     if abs(np.sqrt(sum(value ** 2 for value in shares.values())) - total) > 0.02 * total:
         raise MeasureError("the stage shares do not add up to the noise total")
     figures = {"f0_mhz": band.f0 / 1e6, "f_low_mhz": band.low / 1e6, "f_high_mhz": band.high / 1e6,
-               "gain_db": band.gain_db, "reject_500k_db": band.reject_500k_db, "reject_2m_db": band.reject_2m_db,
+               "gain_db": band.gain_db, "ripple_db": band.ripple_db,
+               "reject_500k_db": band.reject_500k_db, "reject_2m_db": band.reject_2m_db,
                "noise_uvrms": total / midband * 1e6}
     figures |= {f"noise_{stage}_uv": value / midband * 1e6 for stage, value in sorted(shares.items())}
     return figures
@@ -260,9 +294,36 @@ def run_function(filter_, code):
 BENCHES = {"ac": run_ac, "im3": run_im3, "im3_long": run_im3_long, "function": run_function}
 
 
+def trimmed_bench(filter_, bench):
+    code, seen = filter_.search()
+    filter_.at_corner(code)
+    figures = BENCHES[bench](filter_, code)
+
+    # The search can fall either way between two codes of nearly equal
+    # residual, so IM3 is also taken at the code on the target's far side.
+    neighbour = measure.neighbour_code(code, seen[code], TARGET_HZ)
+    if bench == "im3" and neighbour is not None:
+        filter_.at_corner(neighbour)
+        figures |= {"neighbour_code": neighbour, "im3_neighbour_dbc": run_im3(filter_, neighbour)["im3_dbc"]}
+    lines = [f"search_code{searched}_mhz = {f0 / 1e6:.6g}" for searched, f0 in sorted(seen.items())]
+    lines += [f"trim_code = {code}",
+              f"trim_residual_pct = {measure.trim_residual_pct(seen[code], TARGET_HZ):.4g}"]
+    return lines + [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
+# Every code at 27 C and 1.8 V on the run's own process, passives and sample,
+# with no measurement at the corner's temperature or supply.
+def span_bench(filter_):
+    seen = filter_.span()
+    figures = measure.trim_span(seen)
+    lines = [f"code{code}_mhz = {f0 / 1e6:.6g}" for code, f0 in sorted(seen.items())]
+    return lines + [f"span_ratio = {figures['span_ratio']:.5g}", f"step_max_pct = {figures['step_max_pct']:.4g}"]
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m tonepass.filterbench {'|'.join(BENCHES)}", file=sys.stderr)
+    modes = [*BENCHES, "span"]
+    if len(argv) != 2 or argv[1] not in modes:
+        print(f"usage: python3 -m tonepass.filterbench {'|'.join(modes)}", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
@@ -276,18 +337,12 @@ def main(argv):
     path.write_text(deck(bench, header, netlist, Path.cwd()))
     try:
         with Session(path, folder / f"{bench}.log") as session:
-            filter_ = Trimmed(session, folder, vdd, temp)
-            code, seen = filter_.search()
-            filter_.at_corner(code)
-            figures = BENCHES[bench](filter_, code)
+            filter_ = Trimmed(session, folder, vdd, temp, ramped=bench == "function")
+            lines = span_bench(filter_) if bench == "span" else trimmed_bench(filter_, bench)
     except MeasureError as error:
         print(f"error: {bench} bench: {error}", file=sys.stderr)
         return 1
-    for searched, f0 in sorted(seen.items()):
-        print(f"search_code{searched}_mhz = {f0 / 1e6:.6g}")
-    print(f"trim_code = {code}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

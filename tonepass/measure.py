@@ -32,6 +32,7 @@ class Passband:
     gain_db: float
     reject_500k_db: float
     reject_2m_db: float
+    ripple_db: float
 
 
 # ----------------------------------------------------------------------------
@@ -149,8 +150,14 @@ def _crossing(logf, level, lower, upper, threshold):
     return float(np.exp(logf[lower] + fraction * (logf[upper] - logf[lower])))
 
 
+def _dips(level):
+    """Indices of the interior local minima of a sampled curve."""
+    middle = level[1:-1]
+    return np.nonzero((middle < level[:-2]) & (middle <= level[2:]))[0] + 1
+
+
 def passband(freq, response):
-    """Centre, -3 dB edges, gain and rejections of a band-pass response."""
+    """Centre, -3 dB edges, gain, rejections and in-band ripple of a band-pass response."""
     freq, response = _sweep(freq, response, complex)
     magnitude = np.abs(response)
     if np.any(magnitude <= 0):
@@ -165,13 +172,28 @@ def passband(freq, response):
     below = np.nonzero(level[:peak] < threshold)[0]
     if below.size == 0:
         raise MeasureError("lower -3 dB edge lies below the sweep")
-    low = _crossing(logf, level, below[-1], below[-1] + 1, threshold)
+    first = below[-1] + 1
+    low = _crossing(logf, level, first - 1, first, threshold)
 
     above = np.nonzero(level[peak + 1:] < threshold)[0]
     if above.size == 0:
         raise MeasureError("upper -3 dB edge lies above the sweep")
     upper = peak + 1 + above[0]
     high = _crossing(logf, level, upper - 1, upper, threshold)
+
+    # A second lobe within 3 dB of the peak but past a dip below the threshold
+    # means the edges were taken about one lobe, so no band can be named.
+    outside = np.concatenate((np.arange(first), np.arange(upper, freq.size)))
+    lobes = outside[level[outside] >= threshold]
+    if lobes.size:
+        lobe = lobes[np.argmax(level[lobes])]
+        raise MeasureError(f"a lobe at {freq[lobe] / 1e6:.4g} MHz reaches {level[lobe] - peak_db:.2f} dB of the peak "
+                           f"outside the -3 dB edges {low / 1e6:.4g} to {high / 1e6:.4g} MHz")
+
+    # in-band ripple, the highest point over the deepest local dip between the edges
+    dips = _dips(level)
+    dips = dips[(dips >= first) & (dips < upper)]
+    ripple_db = peak_db - float(level[dips].min()) if dips.size else 0.0
 
     def level_at(frequency):
         frequency = _point(freq, frequency, f"{frequency:g} Hz")
@@ -181,7 +203,7 @@ def passband(freq, response):
     gain_db = level_at(f0)
     return Passband(f0=f0, low=low, high=high, peak_db=peak_db, gain_db=gain_db,
                     reject_500k_db=gain_db - level_at(0.5e6),
-                    reject_2m_db=gain_db - level_at(2e6))
+                    reject_2m_db=gain_db - level_at(2e6), ripple_db=ripple_db)
 
 
 def integrated_noise(freq, density, low=0.5e6, high=2e6):
@@ -336,11 +358,15 @@ def nearest_code(f0_by_code, target):
 
 
 def search_code(evaluate, target, codes=range(16)):
-    """Bisect for the code whose f0 lies nearest the target, with f0 rising with the code."""
+    """Bisect for the code whose f0 lies nearest the target, with f0 rising with the code.
+
+    An end code whose f0 misses the target by more than half its step to the
+    neighbouring code is a saturated trim and raises.
+    """
     target = _scalar(target, "target")
     codes = list(codes)
-    if not codes:
-        raise MeasureError("no code to search")
+    if len(codes) < 2:
+        raise MeasureError(f"codes {codes} hold no step to judge saturation by")
     if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
         raise MeasureError("codes must rise")
 
@@ -370,7 +396,47 @@ def search_code(evaluate, target, codes=range(16)):
     evaluated = [f0_by_code[code] for code in sorted(f0_by_code)]
     if any(later <= earlier for earlier, later in zip(evaluated, evaluated[1:])):
         raise MeasureError(f"f0 does not rise with the code: {dict(sorted(f0_by_code.items()))}")
+
+    # an end code is saturated when the target lies past it by more than half its step
+    if answer in (0, len(codes) - 1):
+        end = f0_of(answer)
+        step = abs(end - f0_of(1 if answer == 0 else answer - 1))
+        if abs(target - end) > step / 2:
+            raise MeasureError(f"code {codes[answer]} is saturated: f0 {end / 1e6:.6g} MHz against "
+                               f"{target / 1e6:.6g} MHz, {trim_residual_pct(end, target):+.2f} %, "
+                               f"with a step of {step / 1e6:.6g} MHz")
     return codes[answer], dict(sorted(f0_by_code.items()))
+
+
+def neighbour_code(code, f0_of_code, target, codes=range(16)):
+    """The code on the far side of the target from the chosen one, or None at an end."""
+    step = 1 if _scalar(f0_of_code, "f0") < _scalar(target, "target") else -1
+    neighbour = code + step
+    return neighbour if neighbour in codes else None
+
+
+def trim_residual_pct(f0, target):
+    """Error of the trimmed f0 against the target, in %."""
+    target = _scalar(target, "target")
+    if target <= 0:
+        raise MeasureError(f"target {target:g} Hz is not positive")
+    return 100 * (_scalar(f0, "f0") / target - 1)
+
+
+def trim_span(f0_by_code):
+    """Span ratio and largest step in % over a full table of codes."""
+    if len(f0_by_code) < 2:
+        raise MeasureError("a span needs at least two codes")
+    codes = sorted(f0_by_code)
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"codes {codes} are not a contiguous range")
+    f0 = np.array([_scalar(f0_by_code[code], f"f0 of code {code}") for code in codes])
+    if np.any(f0 <= 0):
+        raise MeasureError("an f0 is not positive")
+    steps = 100 * (f0[1:] / f0[:-1] - 1)
+    if np.any(steps <= 0):
+        raise MeasureError(f"f0 does not rise with the code: {dict(zip(codes, f0.tolist()))}")
+    return {"span_ratio": float(f0[-1] / f0[0]), "step_max_pct": float(steps.max())}
 
 
 # ----------------------------------------------------------------------------

@@ -14,15 +14,32 @@ CORNERS = ("tt", "slow", "fast")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
-def limits(path):
-    rows = tomllib.loads(Path(path).read_text())["spec"]
-    return {row["name"]: row for row in rows}
+def limits(*paths):
+    """Rows of the locked limits and of the project's own configuration, by name."""
+    rows = {}
+    for path in paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if row["name"] in rows:
+                raise MeasureError(f"{path} repeats the row {row['name']}")
+            rows[row["name"]] = row
+    if not rows:
+        raise MeasureError(f"{', '.join(map(str, paths))} hold no row")
+    return rows
 
 
 def margin(row, value):
     sides = [value - row["min"]] if "min" in row else []
     sides += [row["max"] - value] if "max" in row else []
     return min(sides)
+
+
+def netlists(values_csv):
+    """{row: netlists its figures came from} from signoff's values.csv."""
+    with open(values_csv, newline="") as stream:
+        found = {}
+        for entry in csv.DictReader(stream):
+            found.setdefault(entry["row"], set()).add(entry["netlist"] or "unnamed")
+    return found
 
 
 def worst_by_corner(values_csv, rows):
@@ -47,27 +64,30 @@ def worst_by_corner(values_csv, rows):
     return found
 
 
-def table(found, rows, run):
+def table(found, rows, run, sources=None):
+    sources = sources or {}
     places = [*CORNERS, "slow mismatch", "fast mismatch"]
-    lines = [f"| Row | Limit | {' | '.join(places)} | Unit |", "|---" * (len(places) + 3) + "|"]
+    lines = [f"| Row | Limit | {' | '.join(places)} | Unit | Netlist |", "|---" * (len(places) + 4) + "|"]
     for name, row in rows.items():
         bound = " to ".join(f"{row[side]:g}" for side in ("min", "max") if side in row)
         bound = ("at least " if "max" not in row else "at most " if "min" not in row else "") + bound
         bound += " (stretch)" * bool(row.get("stretch"))
         cells = [f"{found[name][place]:.4g}" if place in found.get(name, {}) else "" for place in places]
-        lines.append(f"| {name} | {bound} | {' | '.join(cells)} | {row.get('unit', '')} |")
-    return "\n".join([f"Figures from `{run}`, on the schematic netlists; an empty cell was not run or not measured.", "",
-                      *lines])
+        source = ", ".join(sorted(sources.get(name, ())))
+        lines.append(f"| {name} | {bound} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")
+    return "\n".join([f"Figures from `{run}`. The netlist column is signoff's own record of what each row simulated; "
+                      "an empty cell was not run or not measured.", "", *lines])
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 -m tonepass.results VALUES_CSV LIMITS_TOML README", file=sys.stderr)
+    if len(argv) < 4:
+        print("usage: python3 -m tonepass.results VALUES_CSV README CONFIG_TOML...", file=sys.stderr)
         return 2
-    values_csv, limits_toml, readme = argv[1:]
-    rows = limits(limits_toml)
+    values_csv, readme, configs = argv[1], argv[2], argv[3:]
     try:
+        rows = limits(*configs)
         found = worst_by_corner(values_csv, rows)
+        sources = netlists(values_csv)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -77,7 +97,7 @@ def main(argv):
         return 1
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    Path(readme).write_text(f"{head}{BEGIN}\n{table(found, rows, 'signoff run signoff/tonepass.toml')}\n{END}{tail}")
+    Path(readme).write_text(f"{head}{BEGIN}\n{table(found, rows, 'signoff run signoff/tonepass.toml', sources)}\n{END}{tail}")
     return 0
 
 

@@ -65,26 +65,26 @@ class Sheet:
         if note:
             self.text(note, x + 45, y - 22)
 
-    def fet(self, name, model, x, y, w, l, nf, d, g, s, b=None, note=""):
+    def fet(self, name, model, x, y, w, l, nf, d, g, s, b=None, note="", mult=1):
         kind = "nfet" if model.startswith("n") else "pfet"
         if b is None:
             b = "vss" if kind == "nfet" else "vdd"
         attributes = (
-            f"name={name} L={l} W={w} nf={nf} mult=1 {FET_JUNCTIONS} "
+            f"name={name} L={l} W={w} nf={nf} mult={mult} {FET_JUNCTIONS} "
             f"model={model} spiceprefix=X"
         )
         self.place(kind, f"sky130_fd_pr/{model}.sym", x, y, attributes,
                    {"d": d, "g": g, "s": s, "b": b}, note)
 
-    def row(self, name, count, model, x, y, w, l, d, g, s, note="", pitch=120):
-        """Repeat one device so that every copy has the same geometry.
+    def row(self, name, count, model, x, y, w, l, d, g, s, note=""):
+        """A group of equal units on the same nets, as one kit device with mult.
 
         The corner models shift a device by its total width, so a ratio made
-        with nf drifts at ss and ff while a ratio of repeated copies holds.
+        with nf drifts at ss and ff while a ratio of equal units holds. The
+        kit divides the group's mismatch draw by the square root of mult, and
+        one instance a group keeps the filter deck quick to parse.
         """
-        for index in range(count):
-            label = f"{name}_{index + 1}" if count > 1 else name
-            self.fet(label, model, x + index * pitch, y, w, l, 1, d, g, s, note=note if index == 0 else "")
+        self.fet(name, model, x, y, w, l, 1, d, g, s, note=note, mult=count)
 
     def resistor(self, name, x, y, w, l, p, m, note=""):
         attributes = f"name={name} W={w} L={l} model=res_high_po spiceprefix=X mult=1"
@@ -170,14 +170,16 @@ def banner(name, description):
 def bias_core():
     sheet = Sheet("bias_core", banner("bias_core.sch", "Constant-gm beta multiplier with start-up"))
     nlvt, plvt = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    sheet.text("Notes: operating point at tt", -400, -500)
 
     # PMOS mirror
-    sheet.fet("MP3", plvt, 0, -360, 4, 2, 2, "ps3", "pgate", "vdd", note="2 x 2/2, L = 2 for matching")
-    sheet.fet("MP4", plvt, 360, -360, 4, 2, 2, "ps4", "pgate", "vdd", note="diode through its cascode")
-    sheet.fet("MP5", plvt, 720, -360, 4, 2, 2, "ps5", "pgate", "vdd", note="output, 1:1")
-    sheet.fet("MP3C", plvt, 0, -200, 4, 0.5, 2, "ncas", "pcas", "ps3", note="cascode, holds VSD of MP3")
-    sheet.fet("MP4C", plvt, 360, -200, 4, 0.5, 2, "pgate", "pcas", "ps4", note="cascode")
-    sheet.fet("MP5C", plvt, 720, -200, 4, 0.5, 2, "iout", "pcas", "ps5", note="cascode")
+    sheet.row("MP3", 4, plvt, 1800, -360, 2, 2, "ps3", "pgate", "vdd", note="4 x 2/2, 0.57 uA a copy, gm/ID 10")
+    sheet.row("MP4", 4, plvt, 1800, -200, 2, 2, "ps4", "pgate", "vdd", note="diode through its cascode")
+    sheet.row("MP5", 4, plvt, 1800, -40, 2, 2, "ps5", "pgate", "vdd", note="output, 1:1")
+    sheet.fet("MP3C", plvt, 0, -200, 8, 0.5, 4, "ncas", "pcas", "ps3", note="cascode, holds VSD of MP3")
+    sheet.fet("MP4C", plvt, 360, -200, 8, 0.5, 4, "pgate", "pcas", "ps4",
+              note="40 mV into triode at fast, MP4 keeps 80 mV")
+    sheet.fet("MP5C", plvt, 720, -200, 8, 0.5, 4, "iout", "pcas", "ps5", note="cascode")
 
     # Cascode bias resistors
     sheet.resistor("RCN", 0, -40, 0.35, 60, "ncas", "ngate", note="about 60k, 0.14 V at tt")
@@ -185,7 +187,7 @@ def bias_core():
 
     # NMOS pair and resistor
     sheet.fet("MN1C", nlvt, 0, 120, 8, 0.5, 2, "ngate", "ncas", "nd1", note="cascode")
-    sheet.fet("MN1", nlvt, 0, 280, 4, 1, 1, "nd1", "ngate", "vss", note="reference device, 4/1")
+    sheet.fet("MN1", nlvt, 0, 280, 4, 1, 1, "nd1", "ngate", "vss", note="reference device, 4/1, 2.28 uA, gm/ID 19")
     sheet.fet("MN2C", nlvt, 360, 120, 32, 0.5, 8, "pcas", "ncas", "nd2", note="cascode, 4 x MN1C")
     sheet.row("MN2", 4, nlvt, 360, 280, 4, 1, "nd2", "ngate", "nr", note="K = 4, copies of MN1")
     sheet.resistor("R1", 360, 440, 1, 74, "nr", "vss", note="about 24k, sets gm = 1/R")
@@ -211,109 +213,167 @@ def bias_core():
 # ----------------------------------------------------------------------------
 
 # Copies per switched stage (input, fixed output, switched output).  The
-# ratios 15/14, 8/7, 17/13 and 12/7 stand for r, r^2, r^4 and r^8 with
-# r = 1.07, about 4% of f0 a step at gm/ID near 12.
+# ratios 19/17, 10/8, 25/16 and 46/19 stand for r, r^2, r^4 and r^8 with
+# r = 1.12, a current span of 5.4.
 TRIM_STAGES = [
-    (14, 14, 1),
-    (7, 7, 1),
-    (13, 13, 4),
-    (7, 7, 5),
+    (17, 17, 2),
+    (8, 8, 2),
+    (16, 16, 9),
+    (19, 19, 27),
 ]
-TREE_INPUT = 8          # copies in the last NMOS mirror, 1:1
-TREE_REFERENCE = 32     # tree copies in the reference diode, 1/8 uA each
+
+# Last NMOS mirror (input, output) and the untrimmed offset, in copies of the
+# trim unit.  The offset feeds the reference from the iin diode, so the
+# tree's current is a G(code) + b with b about 0.3 a G(8).  The OTAs' gm
+# rises more slowly than their bias at high codes, and the offset makes the
+# current steps grow with the code, which evens out the f0 steps.
+TREE_INPUT = (25, 13)
+TRIM_OFFSET = 7
+TREE_REFERENCE = 31
 
 # Cascode bias resistors in um at W = 0.35, about 1k per um.  The drop must
 # stay under the lvt threshold at ff and 105 C, where the current is largest,
 # or the input cascode leaves saturation and the mirror ratio moves.
-CASCODE_RESISTOR = [40, 40, 40, 40, 30, 30]
+CASCODE_RESISTOR = [40, 40, 40, 22, 16, 13]
 
-# Tree outputs in copies; one copy carries about 1/8 uA at code 8 and tt.
-# Gs sits near 100 uS at 5 copies; the others keep the ladder's ratios to it
-# (L1 and L3 gmz feed four OTA instances, gmx five).
+# Tree outputs in copies of the reference unit, for the OTAs' ibias at code 8
+# and tt: ota_diso 1.99 uA at 100 uS, 2.70 at 120 uS, 4.10 at 150 uS;
+# ota_sido 2.18 uA at 40 uS, 1.54 at 33 uS.  L1 and L3 feed four ota_diso
+# and five ota_sido each.
 TREE = [
-    ("ib_gin", 7),
-    ("ib_gs", 5),
-    ("ib_gl", 5),
-    ("ib_l1z", 20),
-    ("ib_l1x", 14),
-    ("ib_l2z", 10),
-    ("ib_l2x", 2),
-    ("ib_l3z", 20),
-    ("ib_l3x", 14),
+    ("ib_gin", 20),
+    ("ib_gs", 15),
+    ("ib_gl", 15),
+    ("ib_l1z", 59),
+    ("ib_l1x", 80),
+    ("ib_l2z", 30),
+    ("ib_l2x", 13),
+    ("ib_l3z", 59),
+    ("ib_l3x", 80),
     ("ib_buf", 10),
 ]
+
+# Device notes, from the operating point at code 8 and tt
+NOTES = {
+    "MI": "static levels, no current",
+    "RC0": "0.09 V at 2.3 uA",
+    "MD0C": "input cascode, MD0 at VDS 0.15 V",
+    "MD0": "iin diode, 0.13 uA a copy, gm/ID 22",
+    "MO0": "to stage 1, 17 of 19 copies",
+    "MF0": "offset, 7/17 of iin, 0.94 uA",
+    "MF0C": "offset cascode",
+    "ME0": "switched by trim0",
+    "RC1": "0.09 V",
+    "MD1C": "input cascode",
+    "MD1": "0.29 uA a copy, gm/ID 10, VSD 0.22 V",
+    "ME1": "switched by trim1",
+    "RC2": "0.09 V",
+    "MD2C": "input cascode",
+    "MD2": "0.14 uA a copy, gm/ID 22",
+    "ME2": "switched by trim2",
+    "RC3": "0.05 V, short for ff at code 15",
+    "MD3C": "input cascode",
+    "MD3": "0.12 uA a copy, gm/ID 13",
+    "ME3": "switched by trim3",
+    "RC4": "0.10 V at 5.6 uA",
+    "MD4C": "input cascode",
+    "MD4": "0.23 uA a copy, gm/ID 20",
+    "MO4": "2.9 uA to the reference",
+    "MEC": "own cascode keeps the fixed copies at their density",
+    "MSN": "transmission gate, L = 2 for low leakage",
+    "MSO": "off clamp",
+    "RC5": "0.05 V at 3.9 uA",
+    "MD5C": "cascode",
+    "MD5": "reference, 0.13 uA a copy, gm/ID 12",
+    "MTGIN": "2.54 uA, VSD 0.17 V",
+    "MTGINC": "cascode, 4/1 a copy",
+    "MTGS": "1.90 uA",
+    "MTGL": "1.90 uA",
+    "MTL1Z": "7.49 uA, four ota_diso",
+    "MTL1X": "10.1 uA, six ota_sido",
+    "MTL2Z": "3.80 uA",
+    "MTL2X": "1.65 uA",
+    "MTL3Z": "7.49 uA, four ota_diso",
+    "MTL3X": "10.1 uA, six ota_sido",
+    "MTBUF": "1.27 uA",
+}
 
 
 def bias_trim():
     sheet = Sheet("bias_trim", banner("bias_trim.sch", "Geometric 4-bit trim and bias tree"))
+    sheet.text("Notes: operating point at code 8 and tt", -400, -500)
     nlvt, plvt = "nfet_01v8_lvt", "pfet_01v8_lvt"
     unit_w, unit_l = 2, 4
     cascode_w, cascode_l = 8, 1
-    tree_w, tree_l, tree_cascode_w = 4, 4, 16
+    tree_w, tree_l, tree_cascode_w = 2, 4, 4
 
     # Trim pin inverters
     for bit in range(4):
         x = bit * 400
         sheet.fet(f"MI{bit}P", "pfet_01v8", x, -400, 0.84, 0.15, 1, f"trim{bit}_b", f"trim{bit}", "vdd",
-                  note="static levels")
+                  note=NOTES.get("MI", ""))
         sheet.fet(f"MI{bit}N", "nfet_01v8", x, -240, 0.42, 0.15, 1, f"trim{bit}_b", f"trim{bit}", "vss")
         sheet.fet(f"MB{bit}P", "pfet_01v8", x + 200, -400, 0.84, 0.15, 1, f"trim{bit}_on", f"trim{bit}_b", "vdd")
         sheet.fet(f"MB{bit}N", "nfet_01v8", x + 200, -240, 0.42, 0.15, 1, f"trim{bit}_on", f"trim{bit}_b", "vss")
 
     # Switched mirror stages, NMOS and PMOS in turn, then the last NMOS mirror
-    stages = TRIM_STAGES + [(TREE_INPUT, TREE_INPUT, 0)]
+    stages = TRIM_STAGES + [(*TREE_INPUT, 0)]
+    reference_in = f"cas{len(stages)}"
     y = 0
     for k, (n_in, n_out, n_extra) in enumerate(stages):
         cas = "iin" if k == 0 else f"cas{k}"
         gate, nxt = f"gate{k}", f"cas{k + 1}"
-        resistor_l = CASCODE_RESISTOR[k]
         nmos = k % 2 == 0
         model = nlvt if nmos else plvt
         rail = "vss" if nmos else "vdd"
         sheet.text(f"Stage {k}", -300, y + 40, size=0.4)
-        if nmos:
-            sheet.resistor(f"RC{k}", 0, y + 60, 0.35, resistor_l, cas, gate, note="cascode bias")
-        else:
-            sheet.resistor(f"RC{k}", 0, y + 60, 0.35, resistor_l, gate, cas, note="cascode bias")
+        ends = (cas, gate) if nmos else (gate, cas)
+        sheet.resistor(f"RC{k}", 0, y + 60, 0.35, CASCODE_RESISTOR[k], *ends, note=NOTES.get(f"RC{k}", ""))
         sheet.fet(f"MD{k}C", model, 360, y + 60, n_in * cascode_w, cascode_l, n_in, gate, cas, f"mid{k}",
-                  note="input cascode, W/L 16 x the copies")
-        sheet.fet(f"MO{k}C", model, 720, y + 60, n_out * cascode_w, cascode_l, n_out, nxt, cas, f"out{k}",
-                  note="output cascode")
+                  note=NOTES.get(f"MD{k}C", ""))
+        sheet.fet(f"MO{k}C", model, 720, y + 60, n_out * cascode_w, cascode_l, n_out, nxt, cas, f"out{k}")
         sheet.row(f"MD{k}", n_in, model, 0, y + 220, unit_w, unit_l, f"mid{k}", gate, rail,
-                  note=f"input, {n_in} copies of 2/4")
+                  note=NOTES.get(f"MD{k}", ""))
         sheet.row(f"MO{k}", n_out, model, 0, y + 380, unit_w, unit_l, f"out{k}", gate, rail,
-                  note=f"output, {n_out} copies")
+                  note=NOTES.get(f"MO{k}", ""))
         y += 540
+
+        if k == 0:
+            sheet.fet("MF0C", model, 360, y + 60, TRIM_OFFSET * cascode_w, cascode_l, TRIM_OFFSET,
+                      reference_in, cas, "offset0", note=NOTES.get("MF0C", ""))
+            sheet.row("MF0", TRIM_OFFSET, model, 0, y + 220, unit_w, unit_l, "offset0", gate, rail,
+                      note=NOTES.get("MF0", ""))
+            y += 380
         if n_extra == 0:
             continue
 
         # Switched copies, turned off at the gate
         switch = f"switch{k}"
         sheet.row(f"ME{k}", n_extra, model, 0, y, unit_w, unit_l, f"extra{k}", switch, rail,
-                  note=f"switched, {n_extra} copies")
+                  note=NOTES.get(f"ME{k}", ""))
         sheet.fet(f"ME{k}C", model, 1080, y + 160, n_extra * cascode_w, cascode_l, n_extra, nxt, cas, f"extra{k}",
-                  note="own cascode keeps the fixed copies at their density")
+                  note=NOTES.get("MEC", ""))
         sheet.fet(f"MS{k}N", nlvt, 0, y + 160, 0.42, 2, 1, gate, f"trim{k}_on", switch,
-                  note="transmission gate, L = 2 for low leakage")
+                  note=NOTES.get("MSN", ""))
         sheet.fet(f"MS{k}P", plvt, 360, y + 160, 0.42, 2, 1, switch, f"trim{k}_b", gate)
         if nmos:
             sheet.fet(f"MS{k}O", "nfet_01v8", 720, y + 160, 0.42, 0.15, 1, switch, f"trim{k}_b", "vss",
-                      note="off clamp")
+                      note=NOTES.get("MSO", ""))
         else:
             sheet.fet(f"MS{k}O", "pfet_01v8", 720, y + 160, 0.42, 0.15, 1, switch, f"trim{k}_on", "vdd",
-                      note="off clamp")
+                      note=NOTES.get("MSO", ""))
         y += 340
 
     # Tree reference diode
     k = len(stages)
-    cas, gate = f"cas{k}", f"gate{k}"
+    cas, gate = reference_in, f"gate{k}"
     sheet.text("Tree", -300, y + 40, size=0.4)
-    sheet.resistor(f"RC{k}", 0, y + 60, 0.35, CASCODE_RESISTOR[k], gate, cas, note="cascode bias")
+    sheet.resistor(f"RC{k}", 0, y + 60, 0.35, CASCODE_RESISTOR[k], gate, cas, note=NOTES.get(f"RC{k}", ""))
     sheet.fet(f"MD{k}C", plvt, 360, y + 60, TREE_REFERENCE * tree_cascode_w, cascode_l, TREE_REFERENCE, gate, cas,
-              f"mid{k}", note="cascode")
+              f"mid{k}", note=NOTES.get(f"MD{k}C", ""))
     sheet.wire_load("CWGATE", 720, y + 60, "20f", gate)
     sheet.row(f"MD{k}", TREE_REFERENCE, plvt, 0, y + 220, tree_w, tree_l, f"mid{k}", gate, "vdd",
-              note=f"reference, {TREE_REFERENCE} copies of 4/4")
+              note=NOTES.get(f"MD{k}", ""))
     y += 380
 
     # Tree outputs
@@ -321,10 +381,10 @@ def bias_trim():
         name = net.split("_", 1)[1].upper()
         tail = f"tree_{name.lower()}"
         sheet.fet(f"MT{name}C", plvt, 0, y + 60, copies * tree_cascode_w, cascode_l, copies, net, cas, tail,
-                  note=f"{net} cascode")
+                  note=NOTES.get(f"MT{name}C", ""))
         sheet.wire_load(f"CW{name}", 0, y + 220, "20f", net)
         sheet.row(f"MT{name}", copies, plvt, 360, y + 60, tree_w, tree_l, tail, gate, "vdd",
-                  note=f"{copies} copies")
+                  note=NOTES.get(f"MT{name}", ""))
         y += 360
 
     sheet.port("iin", "in")

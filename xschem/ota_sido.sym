@@ -7,28 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -60 60 -60 {}
-L 4 60 -60 60 60 {}
-L 4 60 60 -60 60 {}
-L 4 -60 60 -60 -60 {}
-L 4 -80 -20 -60 -20 {}
-L 4 -80 20 -60 20 {}
-L 4 60 -20 80 -20 {}
-L 4 60 20 80 20 {}
-L 4 -80 40 -60 40 {}
-L 4 0 -80 0 -60 {}
-L 4 0 60 0 80 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=in dir=in}
-B 5 -82.5 17.5 -77.5 22.5 {name=ref dir=in}
-B 5 77.5 -22.5 82.5 -17.5 {name=outp dir=out}
-B 5 77.5 17.5 82.5 22.5 {name=outn dir=out}
-B 5 -82.5 37.5 -77.5 42.5 {name=ibias dir=in}
-B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
-T {@symname} -45 -10 0 0 0.2 0.2 {}
-T {@name} 5 -95 0 0 0.2 0.2 {}
-T {in} -55 -28 0 0 0.15 0.15 {}
-T {ref} -55 12 0 0 0.15 0.15 {}
-T {+} 45 -28 0 0 0.2 0.2 {}
-T {-} 45 12 0 0 0.2 0.2 {}
-T {ibias} -55 32 0 0 0.15 0.15 {}
+L 4 -100 -60 100 -60 {}
+L 4 -100 60 100 60 {}
+L 4 -100 -60 -100 60 {}
+L 4 100 -60 100 60 {}
+T {@symname} -60 -90 0 0 0.3 0.3 {}
+T {@name} -60 65 0 0 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=in dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=ref dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=outp dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=outn dir=out}
+B 5 -122.5 -2.5 -117.5 2.5 {name=ibias dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=vdd dir=inout}
+B 5 -122.5 37.5 -117.5 42.5 {name=vss dir=inout}
+L 4 -120 -40 -100 -40 {}
+T {in} -95 -46 0 0 0.15 0.15 {}
+L 4 -120 -20 -100 -20 {}
+T {ref} -95 -26 0 0 0.15 0.15 {}
+L 4 120 -40 100 -40 {}
+T {outp} 95 -46 0 1 0.15 0.15 {}
+L 4 120 -20 100 -20 {}
+T {outn} 95 -26 0 1 0.15 0.15 {}
+L 4 -120 0 -100 0 {}
+T {ibias} -95 -6 0 0 0.15 0.15 {}
+L 4 -120 20 -100 20 {}
+T {vdd} -95 14 0 0 0.15 0.15 {}
+L 4 -120 40 -100 40 {}
+T {vss} -95 34 0 0 0.15 0.15 {}
