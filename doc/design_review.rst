@@ -99,7 +99,9 @@ The ten faults of the first review are listed below with their coverage in the p
        about 0.2 V.
      - minor
      - First-cut OTAs sized for 0.2 V of tail headroom at the slow corner.
-     - crossing runs (slow and cold at the top code) before the corners close; not run yet.
+     - the four crossings of process, supply and passives (printed outside CI, by
+       ``make crossings``), where pair B keeps 131 mV or more of VDS and every tail stays
+       saturated; the OTA benches check the devices' regions at tt, slow and fast.
 
 1.2 Second review
 =================
@@ -131,9 +133,10 @@ simulation showed.
      - The f0 rows are judged only on the schematic, so 1 pF on nm in the drawn core would pull
        f0 by about 7 % unseen.
      - blocks f0 after layout
-     - Once ind_float is drawn, f0 and f0_mismatch run with its extracted netlist in the
-       filter, at the same corners, seeds and limits, inside the CI time budget.
-     - not built yet; listed in the pending list.
+     - ind_float is drawn, and every row that holds it, f0 and f0_mismatch among them, runs
+       with its extracted netlist (capacitance only) in the filter, at the same corners, seeds
+       and limits.
+     - the layout key of ind_float in the sign-off configuration; every filter row in CI.
    * - S3
      - The start-up deck runs at one code, so a slow corner at code 14 or a fast one at code 1
        is never started.
@@ -141,3 +144,101 @@ simulation showed.
      - The startup bench runs all 16 codes at each corner and prints the worst settling time
        and error.
      - startup bench, rows settle and startup at every corner.
+
+1.3 Review of the transistor filter
+===================================
+
+The whole filter, first brought up on transistors, was read again after its first sign-off
+run. The ten faults below were each shown by a failing case from that run or from a single
+block bench or mismatch sample. The table gives the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Slow and fast samples 12 and 13 had 3 to 5 dB of ripple, and slow sample 13 a gain of
+       -7.57 dB, because a one-finger bias diode fed tails 24 to 31 times its size and put L2's
+       gmx gmz 16 % high.
+     - blocks f0_mismatch
+     - Both OTAs and the tree re-entered from groups of equal units of one finger width per
+       device kind. Every bias diode is six units (four in the tree) and no mirror ratio
+       exceeds eight. The L2 stages draw the current this needs.
+     - f0_mismatch and the rows gain_mismatch, reject_500k_mismatch, reject_2m_mismatch and
+       ripple_mismatch on the same 20 samples at slow and fast; the 100-sample runs (printed
+       outside CI, by ``make ac-mismatch-100``).
+   * - R12
+     - The passband measure took one lobe for the band (fast sample 12: a 120 kHz band
+       reported as f0 0.977 MHz) with no error.
+     - makes f0 unreliable
+     - The measure fails when a point outside the -3 dB edges comes within 3 dB of the peak,
+       and every ac run prints ripple_db.
+     - tests/test_measure.py on two-lobe and Chebyshev responses; the ripple rows.
+   * - R13
+     - IM3 at slow passed at code 12 (-40.98 dBc) and missed at code 13 (-39.66 dBc). Pair B
+       of ota_sido ran at 38 to 55 mV of VDS.
+     - im3 near its limit
+     - Pair B's cascode is referred to pair B's own source through a stack of nfet_01v8
+       units, which gives 131 to 145 mV of VDS at slow. The im3 bench also measures at the
+       code on the target's far side.
+     - im3 and the project's im3_neighbour row at every corner.
+   * - R14
+     - At fast the PMOS low-voltage cascode mirrors were in triode and the inductors' net Q
+       was negative.
+     - eats margin
+     - Short, dense mirror with a wide, sparse cascode biased from a replica. A series
+       resistor in each inductor's CL path cancels the OTAs' excess phase.
+     - the loss row of the drawn floating inductor, extracted, at every corner; the
+       grounded inductor's loss from the inductor bench and the crossings (printed outside
+       CI).
+   * - R15
+     - Pair A was one finger and the ratios used unequal fingers, so no common-centroid
+       layout was possible.
+     - blocks layout
+     - Equal units throughout. ind_float is drawn with common-centroid pairs, interdigitated
+       tails and diodes, dummies and a guard ring per OTA.
+     - DRC, LVS and extraction of ind_float in CI, with a planted crossed-gate fault that
+       LVS must catch.
+   * - R16
+     - The noise row held by 1.2 dB at fast, with pair A and the PMOS mirror the largest
+       sources.
+     - eats margin
+     - Mirror at L = 1 with two units a side. ota_diso's excess noise fell from 5.9 to 5.3
+       times 4kT/gm.
+     - noise row at every corner. The figure at fast is above the 125 uV goal, as the open
+       list says.
+   * - R17
+     - Slow sample 3 needed more than code 15 and the bench printed code 15 without a
+       warning.
+     - hides a miss
+     - The search prints its residual and fails when an end code misses the target by more
+       than half its step. The span bench prints every code's f0 at 27 C and 1.8 V on each
+       process.
+     - tests/test_measure.py; every trimmed bench; the span bench (printed outside CI, by
+       ``make trim-span``).
+   * - R18
+     - Three factor-of-two slips in the trimmed benches' figure code and swapped reference
+       tones left every test passing.
+     - hides a miss
+     - Tests of the ac, im3 and function figure code on the RC stand-in against analytic
+       answers.
+     - not built yet; listed in the open list.
+   * - R19
+     - The review table cited block benches that CI never runs.
+     - hides a gap
+     - The table says where a bench is printed outside CI.
+     - this table.
+   * - R20
+     - A NaN witness passed, the supply after alterparam was not witnessed, matplotlib was
+       pinned unused, and device comments contradicted the operating point.
+     - hygiene
+     - The witness rejects a non-finite reading and checks the supply after every change of
+       code. matplotlib is dropped. Every device comment is restated from the operating
+       point at tt.
+     - tests/test_witness.py.
+

@@ -34,7 +34,7 @@ def test_table_lands_between_the_markers(tmp_path):
     text = readme.read_text()
     assert "old" not in text and "after" in text
     assert "| f0 | 0.9 to 1.1 | 1.004 | 0.93 |" in text
-    assert text.count("| schematic |") >= 1
+    assert "ind_float extracted" in text
 
 
 def test_missing_or_foreign_values_fail(tmp_path):

@@ -245,8 +245,9 @@ def run_ac(filter_, code):
 
 def transient(filter_, name, step, stop, start, vectors):
     path = filter_.folder / f"{name}.txt"
+    # the save list is dropped again, or a later op would hold only these vectors
     filter_.session.send([f"save {' '.join(vectors)}", f"tran {step} {stop} {start} {step}",
-                          f"wrdata {path.name} {' '.join(vectors)}"])
+                          f"wrdata {path.name} {' '.join(vectors)}", "delete all"])
     data = measure.read_wrdata(path, 2 * len(vectors))
     return data[:, 0], [data[:, 2 * index + 1] for index in range(len(vectors))]
 

@@ -13,6 +13,11 @@ from .measure import MeasureError
 CORNERS = ("tt", "slow", "fast")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
+# Every bench that holds ind_float simulates its extracted layout, which the
+# run's cells.spice holds, while signoff's values.csv names every netlist
+# "schematic"; the table says what was simulated.
+NETLIST = "with ind_float extracted (capacitance only) and every other block on its schematic"
+
 
 def limits(*paths):
     """Rows of the locked limits and of the project's own configuration, by name."""
@@ -31,15 +36,6 @@ def margin(row, value):
     sides = [value - row["min"]] if "min" in row else []
     sides += [row["max"] - value] if "max" in row else []
     return min(sides)
-
-
-def netlists(values_csv):
-    """{row: netlists its figures came from} from signoff's values.csv."""
-    with open(values_csv, newline="") as stream:
-        found = {}
-        for entry in csv.DictReader(stream):
-            found.setdefault(entry["row"], set()).add(entry["netlist"] or "unnamed")
-    return found
 
 
 def worst_by_corner(values_csv, rows):
@@ -64,19 +60,16 @@ def worst_by_corner(values_csv, rows):
     return found
 
 
-def table(found, rows, run, sources=None):
-    sources = sources or {}
+def table(found, rows, run, netlist):
     places = [*CORNERS, "slow mismatch", "fast mismatch"]
-    lines = [f"| Row | Limit | {' | '.join(places)} | Unit | Netlist |", "|---" * (len(places) + 4) + "|"]
+    lines = [f"| Row | Limit | {' | '.join(places)} | Unit |", "|---" * (len(places) + 3) + "|"]
     for name, row in rows.items():
         bound = " to ".join(f"{row[side]:g}" for side in ("min", "max") if side in row)
         bound = ("at least " if "max" not in row else "at most " if "min" not in row else "") + bound
         bound += " (stretch)" * bool(row.get("stretch"))
         cells = [f"{found[name][place]:.4g}" if place in found.get(name, {}) else "" for place in places]
-        source = ", ".join(sorted(sources.get(name, ())))
-        lines.append(f"| {name} | {bound} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")
-    return "\n".join([f"Figures from `{run}`. The netlist column is signoff's own record of what each row simulated; "
-                      "an empty cell was not run or not measured.", "", *lines])
+        lines.append(f"| {name} | {bound} | {' | '.join(cells)} | {row.get('unit', '')} |")
+    return "\n".join([f"Figures from `{run}`, {netlist}; an empty cell was not run or not measured.", "", *lines])
 
 
 def main(argv):
@@ -87,7 +80,6 @@ def main(argv):
     try:
         rows = limits(*configs)
         found = worst_by_corner(values_csv, rows)
-        sources = netlists(values_csv)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -97,7 +89,7 @@ def main(argv):
         return 1
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    Path(readme).write_text(f"{head}{BEGIN}\n{table(found, rows, 'signoff run signoff/tonepass.toml', sources)}\n{END}{tail}")
+    Path(readme).write_text(f"{head}{BEGIN}\n{table(found, rows, 'signoff run signoff/tonepass.toml', NETLIST)}\n{END}{tail}")
     return 0
 
 
