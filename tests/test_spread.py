@@ -32,7 +32,7 @@ def test_a_run_with_no_figure_or_no_log_is_a_failure(tmp_path):
     (tmp_path / "tt_sample_2").mkdir()
     text = summary(collect(tmp_path), ["f0_mhz"])
     assert "Failed runs: 2" in text
-    assert "printed no figure" in text and "is missing" in text
+    assert "printed no figure" in text and "holds neither" in text
 
 
 def test_an_unparsed_figure_is_a_failure(tmp_path):
@@ -49,3 +49,11 @@ def test_a_folder_with_no_sample_is_an_error(tmp_path):
 def test_a_non_finite_figure_is_a_failure(tmp_path):
     write_run(tmp_path, "tt_sample_1", "f0_mhz = nan\n")
     assert "non-finite figure" in summary(collect(tmp_path), ["f0_mhz"])
+
+
+def test_a_command_bench_prints_into_command_log(tmp_path):
+    folder = tmp_path / "slow_sample_1"
+    folder.mkdir()
+    (folder / "command.log").write_text("trim_code = 12\nf0_mhz = 1.01\n")
+    (folder / "run.log").write_text("")
+    assert "| slow | f0_mhz | 1 | 1.01 |" in summary(collect(tmp_path), ["f0_mhz"])

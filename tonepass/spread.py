@@ -17,9 +17,12 @@ SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<number>\d+)$")
 
 def read_run(folder):
     """Figures a run printed, or the error it stopped on."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        return {}, f"{log} is missing"
+    # a deck bench prints into run.log, a command bench into command.log
+    logs = [Path(folder) / name for name in ("command.log", "run.log")]
+    found = [log for log in logs if log.is_file()]
+    if not found:
+        return {}, f"{Path(folder)} holds neither command.log nor run.log"
+    log = found[0]
     figures, errors = {}, []
     for line in log.read_text(errors="replace").splitlines():
         line = line.strip()

@@ -69,7 +69,7 @@ neighbouring code. The ripple_mismatch row is missed at three fast samples (2.06
 as the open list says. The drawn floating inductor meets its loss row at every corner on its
 own configuration: +0.016, +0.328 and -0.317 % at tt, slow and fast, with DRC, LVS and
 extraction clean. The model_f0 row has no bench yet. The sign-off run took 30 minutes on 4
-cores with other simulations sharing the machine.
+cores with other simulations sharing the machine. The whole of .ci/run took 25 minutes in a fresh clone with an empty HOME, on 8 cores shared with three other simulations.
 
 ## 2. Set-up
 
