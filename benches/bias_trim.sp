@@ -129,8 +129,8 @@ end
 alterparam code=8
 reset
 op
-let const.unit[0] = i(vs_gin)/20
-let const.unit[1] = i(vs_gs)/15
+let const.unit[0] = i(vs_gin)/24
+let const.unit[1] = i(vs_gs)/21
 let const.unit[2] = i(vs_gl)/15
 let const.unit[3] = i(vs_l1z)/59
 let const.unit[4] = i(vs_l1x)/80

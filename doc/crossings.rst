@@ -38,26 +38,32 @@ ff_hot_passives_high      ff       1.98 V  105 C    high
 1.2 Filter
 ==========
 
-The trimmed ac bench gave the figures below. Every row of the specification that the ac and
-startup benches carry was met at all four corners. The stretch goal for f0 (0.95 to 1.05 MHz)
-was missed at two crossings: 1.081 MHz at ss_cold_high_supply, 11.8 % above code 12 at 27 C
-and 1.8 V, and 0.949 MHz at ff_hot_low_supply, 4.6 % below code 2. Against the sign-off
-corners at the same process, temperature, passives and code, the supply step from 1.62 to
-1.98 V moves f0 by +6.7 % at ss and -40 C (1.013 to 1.081 MHz) and by +4.5 % at ff and 105 C
-(0.949 to 0.992 MHz), far more than the 1 % of the f0 budget in Tonepass
-architecture, section 4, so the open list holds this supply sensitivity.
+The trimmed ac bench gave the figures below. At ss_cold_high_supply the f0 row of 0.9 to
+1.1 MHz is missed: f0 is 1.114 MHz, with code 13 chosen at 27 C and 1.8 V, where it lies
+1.96 % above the target. Every other row that the ac and startup benches carry was met at all
+four crossings. The f0 stretch goal (0.95 to 1.05 MHz) is also missed at ff_hot_low_supply
+(0.949 MHz). The supply sets both misses. At a fixed bias current the OTAs' gm rises by 5.4 %
+(ota_diso) and 5.1 % (ota_sido) from 1.62 to 1.98 V at ss and -40 C, and the inductors' L
+falls by 10 %, because VCM is 0.55 of the supply and moves the tails' VDS by 0.2 V, and the
+tail mirrors are not cascoded. The bias tree adds 2.3 % of current over the same step. Against
+the 1 % of the f0 budget in Tonepass architecture, section 4, this supply sensitivity is on
+the open list with this case. The previous run of the crossings had met the f0 row there only
+because the code then chosen lay 1.56 % below the target.
 
 =====================  ======  ==========  ========  ======  ===========  ========  =====
 Corner                 Code    f0 (MHz)    Gain dB   Ripple  Rej 0.5 MHz  Rej 2 MHz  Noise
 =====================  ======  ==========  ========  ======  ===========  ========  =====
-ss_cold_high_supply    12      1.081       -6.42     0.89    45.5         34.7      86.5
-ff_hot_low_supply      2       0.949       -6.22     1.37    40.4         41.0      131.7
-ss_cold_passives_low   3       0.997       -6.35     1.69    42.7         38.5      96.2
-ff_hot_passives_high   11      0.961       -6.54     1.39    40.3         40.2      121.5
+ss_cold_high_supply    13      1.114       -6.42     0.63    45.8         32.5      84.6
+ff_hot_low_supply      2       0.949       -6.21     1.01    39.5         40.2      128.3
+ss_cold_passives_low   3       0.983       -6.28     1.25    41.1         38.3      92.9
+ff_hot_passives_high   11      0.954       -6.52     1.05    39.1         39.8      118.9
 =====================  ======  ==========  ========  ======  ===========  ========  =====
 
 Ripple, rejection and gain are in dB and noise in uVrms. The start-up bench settled within
-12.9 us at every code, with a start error of 0.0035 % or less.
+13.2 us at every code, with a start error of 0.0036 % or less. The gm figures over supply are
+from the ota_diso, ota_sido, inductor and ind_float benches at slow with
+``--at vdd=1.62,1.98``, and the tree currents from the bias_trim bench at slow and at
+ss_cold_high_supply.
 
 1.3 Blocks
 ==========

@@ -185,7 +185,10 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
      - im3 near its limit
      - Pair B's cascode is referred to pair B's own source through a stack of nfet_01v8
        units, which gives 131 to 145 mV of VDS at slow. The im3 bench also measures at the
-       code on the target's far side.
+       code on the target's far side. The limiting stage is L2: in the sizing model its
+       ota_sido and then its ota_diso give the largest products, and in the filter the IM3
+       follows the current in L2 that Gl sets, not Gs. The passband is therefore flattened
+       with a stronger Gs only.
      - im3 and the project's im3_neighbour row at every corner.
    * - R14
      - At fast the PMOS low-voltage cascode mirrors were in triode and the inductors' net Q
@@ -210,15 +213,16 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
      - eats margin
      - Mirror at L = 1 with two units a side. ota_diso's excess noise fell from 5.9 to 5.3
        times 4kT/gm.
-     - noise row at every corner. The figure at fast is above the 125 uV goal, as the open
-       list says.
+     - noise row at every corner. The figure at fast (128.7 uV in the 100-sample run's
+       nominal case) is above the 125 uV goal, as the open list says.
    * - R17
      - Slow sample 3 needed more than code 15 and the bench printed code 15 without a
        warning.
      - hides a miss
      - The search prints its residual and fails when an end code misses the target by more
        than half its step. The span bench prints every code's f0 at 27 C and 1.8 V on each
-       process.
+       process. The reference pair of bias_core is built of 16 and 64 units, so its offset
+       no longer spends the range (two of 100 fast samples had saturated at code 0).
      - tests/test_measure.py; every trimmed bench; the span bench (printed outside CI, by
        ``make trim-span``).
    * - R18

@@ -46,32 +46,43 @@ target, so the trim range has little left at either end once process and mismatc
 1.2 One hundred samples outside CI
 ==================================
 
-The 100-sample runs were made outside CI. At slow, all 100 samples ran with
-``signoff sim signoff/tonepass.toml ac --corner slow,fast --samples 100 -j 3`` (stopped once
-slow was complete), and the spread was taken with ``python3 -m tonepass.spread`` on its run
-folder. At fast, ``signoff sim signoff/tonepass.toml ac --corner fast --samples 100 -j 8`` had
-finished 36 samples when these figures were taken, so the fast spread below holds 36 samples,
-not 100. ``make ac-mismatch-100`` runs both corners in one command.
+The 100-sample runs were made outside CI, one corner at a time, with
+``signoff sim signoff/tonepass.toml ac --corner fast --samples 100 -j 6`` and the same at slow
+with ``-j 7``, and the spread was taken with ``python3 -m tonepass.spread`` on each run folder.
+``make ac-mismatch-100`` runs both corners in one command.
 
 ========  ==================  =======  =======  =======  =======  =======
 Corner    Figure              Samples  Min      Mean     Sigma    Max
 ========  ==================  =======  =======  =======  =======  =======
-slow      f0 (MHz)            100      0.987    1.030    0.020    1.071
-slow      gain (dB)           100      -7.57    -6.70    0.31     -5.68
-slow      ripple (dB)         100      0.72     1.15     0.24     1.77
-slow      rejection 0.5 MHz   100      40.7     43.1     1.0      45.3
-slow      rejection 2 MHz     100      34.8     36.8     1.0      39.1
-slow      noise (uVrms)       100      80.1     87.4     2.2      93.5
-slow      trim code           100      11       12.29    0.94     15
-fast      f0 (MHz)            36       0.956    0.978    0.016    1.012
-fast      gain (dB)           36       -6.66    -6.13    0.25     -5.56
-fast      ripple (dB)         36       1.36     1.68     0.24     2.42
-fast      rejection 0.5 MHz   36       40.8     42.1     1.0      44.3
-fast      rejection 2 MHz     36       38.4     39.8     0.7      41.0
-fast      trim code           36       0        1.58     1.46     5
+slow      f0 (MHz)            100      0.984    1.024    0.017    1.055
+slow      gain (dB)           100      -7.34    -6.59    0.30     -5.92
+slow      ripple (dB)         100      0.55     0.85     0.23     1.84
+slow      rejection 0.5 MHz   100      40.0     42.0     0.9      43.7
+slow      rejection 2 MHz     100      34.6     36.4     0.8      38.0
+slow      noise (uVrms)       100      79.4     84.6     2.3      89.8
+slow      trim code           100      11       12.59    0.62     14
+fast      f0 (MHz)            99       0.967    0.986    0.011    1.017
+fast      gain (dB)           99       -6.71    -6.04    0.24     -5.45
+fast      ripple (dB)         99       0.98     1.26     0.19     2.10
+fast      rejection 0.5 MHz   99       40.2     41.9     0.7      44.1
+fast      rejection 2 MHz     99       37.4     38.7     0.5      40.0
+fast      noise (uVrms)       99       122.9    129.0    2.6      136.1
+fast      trim code           99       0        1.92     0.70     4
 ========  ==================  =======  =======  =======  =======  =======
 
-No run failed and no trim search stopped on a saturated code. f0 stays within 0.9 to 1.1 MHz
-in every sample. Slow sample 63 has a midband gain of -7.57 dB, outside the -7.5 dB limit, and
-the fast ripple reaches 2.42 dB, so both the gain and the ripple over mismatch are open items.
-At slow one sample of 100 needs code 15.
+At slow every sample met every row. At fast, sample 95 has 2.10 dB of ripple against the
+2 dB of the ripple row, and sample 12 gave no figure: its witness read the threshold
+0.394375616 V and then 0.394375617 V and stopped the run as a new mismatch sample. The witness
+now allows 1 uV (design failure note "Witness took solver noise for a new sample"), and sample
+12 was not run again in this run. No trim search stopped on a saturated code. The trim codes
+run from 11 to 14 at slow and from 0 to 4 at fast. Code 15 is left spare at slow, and one
+fast sample of 99 uses code 0, within half a step of the target.
+
+1.3 Before the repairs
+======================
+
+The previous 100-sample runs, before the reference pair and the terminations were repaired,
+gave f0 from 0.987 to 1.071 MHz at slow, a gain of -7.57 dB at slow sample 63, ripple up to
+2.42 dB at fast, and two fast samples (59 and 88) whose trim search stopped on a saturated
+code 0. The design failure notes "Beta-multiplier offset used up the trim range" and
+"Ripple over mismatch at fast" give the causes and fixes.

@@ -40,6 +40,13 @@ column headed f0 x gives the factor by which f0 is moved, with every
 capacitor divided by it. The nm parasitic is not taken out of C2 or L2, so
 the design sits 1.3% below the ideal f0 until it is trimmed.
 
+The built filter does not keep Gs equal to Gl. The nm parasitic gives the design case 1.36 dB
+of ripple against the prototype's 1.0 dB, and in the filter the ripple reached 1.44 dB at fast.
+A stronger termination at either end flattens the band, but Gl sets the current in L2, so the
+filter takes Gs near 123 uS against Gl's 100 uS, with Gin near 132 uS. In the model these give
+0.97 dB of ripple and -50.9 dBc of IM3, and the same 123 uS put in Gl instead gives -48.5 dBc.
+The design failure note "Ripple over mismatch at fast" gives the measurements.
+
 IM3 is a third-order perturbation of the linear network. Each stage's product
 current at 2f1 - f2 and 2f2 - f1 is formed from its own input phasors,
 injected at its outputs and carried to OUT, where it is compared with the

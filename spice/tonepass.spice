@@ -22,7 +22,9 @@ xvcm    vcm vdd vss                                      vcm_ref
 * Source end
 * ----------------------------------------------------------------------------
 
-* Gin is set by its own bias, about 1.2 Gs, to make up buffer and inductor loss
+* Gin, about 132 uS, makes up the buffer's loss and the stronger Gs. Gs, about
+* 123 uS against Gl's 100 uS, flattens the passband. A stronger Gl would too,
+* but it sets the current in L2 and with it the IM3.
 xgin    in vcm n1 ib_gin vdd vss                         ota_diso
 xgs     vcm n1 n1 ib_gs vdd vss                          ota_diso
 cwn1    n1 vss  20f

@@ -76,6 +76,13 @@ def test_witness_new_mismatch_sample():
         filter_.witness(-40.0)
 
 
+# fast sample 12 of a 100-sample run read 0.394375616 and then 0.394375617 V
+def test_witness_same_sample_solved_again():
+    filter_ = trimmed((105.0, 0.394375616, 1.98), (105.0, 0.394375617, 1.98), vdd=1.98, temp=105.0)
+    filter_.witness(105.0)
+    assert filter_.witness(105.0) == 0.394375617
+
+
 # ----------------------------------------------------------------------------
 # Supply witness
 # ----------------------------------------------------------------------------

@@ -25,6 +25,9 @@ TRIM_TEMP = 27.0
 TONE_VOLTS = 12.5e-3       # 25 mVpp from the source EMF
 WITNESS = ["@r.xwitness_r.rbody[temp]", "@m.xwitness_m.msky130_fd_pr__nfet_01v8_lvt[vth]", "v(vdd)"]
 SUPPLY_TOLERANCE = 1e-3
+# A new mismatch draw moves the witness threshold by millivolts. The same
+# sample reads within a few nanovolts, as the operating point is solved anew.
+VTH_TOLERANCE = 1e-6
 
 # ----------------------------------------------------------------------------
 # Testbench around the filter
@@ -126,7 +129,7 @@ class Trimmed:
         if abs(supply - self.volts) > SUPPLY_TOLERANCE:
             raise MeasureError(f"the supply reads {supply:.6g} V where {self.volts:g} V was meant")
         # a reset that drew a new mismatch sample would move the witness threshold
-        if self.vth is not None and vth != self.vth.get(temp, vth):
+        if self.vth is not None and abs(vth - self.vth.get(temp, vth)) > VTH_TOLERANCE:
             raise MeasureError(f"the witness threshold moved from {self.vth[temp]:.9g} to {vth:.9g} V: a new mismatch sample")
         self.vth = (self.vth or {}) | {temp: vth}
         return vth

@@ -167,18 +167,39 @@ def banner(name, description):
 # ----------------------------------------------------------------------------
 
 
+def stack(sheet, name, count, model, places, w, l, top, gate, bottom, note=""):
+    """A device built as levels in series, each a row of equal units.
+
+    The pair's offset sets the reference current, so the pair and its
+    mirror are made of many units at the old W/L; stacking keeps each unit's
+    channel length and with it the OTAs' threshold and inversion level.
+    """
+    levels = len(places)
+    nets = [top] + [f"{name.lower()}_{k}" for k in range(1, levels)] + [bottom]
+    if model.startswith("p"):
+        nets.reverse()
+    for k, (x, y) in enumerate(places):
+        drain, source = nets[k], nets[k + 1]
+        if model.startswith("p"):
+            drain, source = source, drain
+        sheet.row(f"{name}S{k + 1}", count, model, x, y, w, l, drain, gate, source,
+                  note=note if k == 0 else "")
+
+
 def bias_core():
     sheet = Sheet("bias_core", banner("bias_core.sch", "Constant-gm beta multiplier with start-up"))
     nlvt, plvt = "nfet_01v8_lvt", "pfet_01v8_lvt"
     sheet.text("Notes: operating point at tt", -400, -500)
 
-    # PMOS mirror
-    sheet.row("MP3", 4, plvt, 1800, -360, 2, 2, "ps3", "pgate", "vdd", note="4 x 2/2, 0.57 uA a copy, gm/ID 10")
-    sheet.row("MP4", 4, plvt, 1800, -200, 2, 2, "ps4", "pgate", "vdd", note="diode through its cascode")
-    sheet.row("MP5", 4, plvt, 1800, -40, 2, 2, "ps5", "pgate", "vdd", note="output, 1:1")
+    # PMOS mirror, each device two levels of eight 2/2 units
+    stack(sheet, "MP3", 8, plvt, [(1800, -360), (2160, -360)], 2, 2, "ps3", "pgate", "vdd",
+          note="16/4 as 16 units of 2/2, 0.28 uA a unit, VSD 0.27 V")
+    stack(sheet, "MP4", 8, plvt, [(1800, -200), (2160, -200)], 2, 2, "ps4", "pgate", "vdd",
+          note="diode through its cascode")
+    stack(sheet, "MP5", 8, plvt, [(1800, -40), (2160, -40)], 2, 2, "ps5", "pgate", "vdd", note="output, 1:1")
     sheet.fet("MP3C", plvt, 0, -200, 8, 0.5, 4, "ncas", "pcas", "ps3", note="cascode, holds VSD of MP3")
     sheet.fet("MP4C", plvt, 360, -200, 8, 0.5, 4, "pgate", "pcas", "ps4",
-              note="40 mV into triode at fast, MP4 keeps 80 mV")
+              note="cascode, VSD 0.32 V, 0.24 V at fast")
     sheet.fet("MP5C", plvt, 720, -200, 8, 0.5, 4, "iout", "pcas", "ps5", note="cascode")
 
     # Cascode bias resistors
@@ -187,10 +208,12 @@ def bias_core():
 
     # NMOS pair and resistor
     sheet.fet("MN1C", nlvt, 0, 120, 8, 0.5, 2, "ngate", "ncas", "nd1", note="cascode")
-    sheet.fet("MN1", nlvt, 0, 280, 4, 1, 1, "nd1", "ngate", "vss", note="reference device, 4/1, 2.28 uA, gm/ID 19")
+    stack(sheet, "MN1", 4, nlvt, [(0, 280 + 160 * k) for k in range(4)], 4, 1, "nd1", "ngate", "vss",
+          note="reference device, 16/4 as 16 units of 4/1, 2.24 uA, VDS 0.14 V")
     sheet.fet("MN2C", nlvt, 360, 120, 32, 0.5, 8, "pcas", "ncas", "nd2", note="cascode, 4 x MN1C")
-    sheet.row("MN2", 4, nlvt, 360, 280, 4, 1, "nd2", "ngate", "nr", note="K = 4, copies of MN1")
-    sheet.resistor("R1", 360, 440, 1, 74, "nr", "vss", note="about 24k, sets gm = 1/R")
+    stack(sheet, "MN2", 16, nlvt, [(360, 280 + 160 * k) for k in range(4)], 4, 1, "nd2", "ngate", "nr",
+          note="K = 4, 64 units of 4/1")
+    sheet.resistor("R1", 360, 920, 1, 78, "nr", "vss", note="about 25k, sets gm = 1/R")
 
     # Start-up
     sheet.fet("MPS1", "pfet_01v8", 1080, -360, 0.42, 20, 1, "kick", "vss", "vdd", note="weak pull-up, under 1 uA")
@@ -239,10 +262,14 @@ CASCODE_RESISTOR = [40, 40, 40, 22, 16, 13]
 # Tree outputs in copies of the reference unit, for the OTAs' ibias at code 8
 # and tt: ota_diso 1.99 uA at 100 uS, 2.70 at 120 uS, 4.10 at 150 uS;
 # ota_sido 2.18 uA at 40 uS, 1.54 at 33 uS.  L1 and L3 feed four ota_diso
-# and five ota_sido each.
+# and five ota_sido each.  Gs takes 21 copies against Gl's 15, because the
+# filter built to the prototype has 1.4 dB of ripple at fast, and a stronger
+# source termination flattens it.  A stronger Gl would too, but it raises
+# the current in L2 and with it the IM3.  Gin takes 24 copies to hold the
+# midband gain.
 TREE = [
-    ("ib_gin", 20),
-    ("ib_gs", 15),
+    ("ib_gin", 24),
+    ("ib_gs", 21),
     ("ib_gl", 15),
     ("ib_l1z", 59),
     ("ib_l1x", 80),
@@ -285,9 +312,9 @@ NOTES = {
     "RC5": "0.05 V at 3.9 uA",
     "MD5C": "cascode",
     "MD5": "reference, 0.13 uA a copy, gm/ID 12",
-    "MTGIN": "2.54 uA, VSD 0.17 V",
+    "MTGIN": "3.04 uA",
     "MTGINC": "cascode, 4/1 a copy",
-    "MTGS": "1.90 uA",
+    "MTGS": "2.66 uA",
     "MTGL": "1.90 uA",
     "MTL1Z": "7.49 uA, four ota_diso",
     "MTL1X": "10.1 uA, six ota_sido",

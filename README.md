@@ -132,7 +132,7 @@ The targets below run from the project root.
 | `make layout`, `make picture` | the GDS of ind_float, and its picture in doc/images/ |
 | `make ac-mismatch-100` | the ac bench on 100 mismatch samples at slow and fast, with its spread (outside CI) |
 | `make trim-span` | every code's f0 at 27 C and 1.8 V on each process (outside CI) |
-| `make crossings` | the crossed corners of doc/crossings.rst (outside CI) |
+| `make crossings` | each block's shortest bench and the trimmed ac bench at the four crossed corners (outside CI) |
 
 ## 6. Open items
 
