@@ -189,7 +189,9 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
        ota_sido and then its ota_diso give the largest products, and in the filter the IM3
        follows the current in L2 that Gl sets, not Gs. The passband is therefore flattened
        with a stronger Gs only.
-     - im3 and the project's im3_neighbour row at every corner.
+     - im3 and the project's im3_neighbour row at every corner. The sign-off run gives -44.4
+       and -52.5 dBc at slow (codes 13 and 12) and -47.8 and -40.6 dBc at fast (codes 2 and
+       1).
    * - R14
      - At fast the PMOS low-voltage cascode mirrors were in triode and the inductors' net Q
        was negative.

@@ -24,24 +24,22 @@ Every run gave its figures, and no trim search stopped on a saturated code.
 ========  ==================  =======  =======  =======  =======
 Corner    Figure              Min      Mean     Sigma    Max
 ========  ==================  =======  =======  =======  =======
-slow      f0 (MHz)            0.987    1.028    0.021    1.062
-slow      gain (dB)           -7.30    -6.68    0.29     -6.07
-slow      ripple (dB)         0.72     1.10     0.25     1.67
-slow      rejection 0.5 MHz   40.7     43.0     0.9      44.8
-slow      rejection 2 MHz     34.9     36.9     1.1      39.0
-slow      trim code           11       12.45    1.1      15
-fast      f0 (MHz)            0.957    0.982    0.017    1.012
-fast      gain (dB)           -6.56    -6.09    0.25     -5.56
-fast      ripple (dB)         1.36     1.67     0.21     2.17
-fast      rejection 0.5 MHz   40.8     42.3     1.1      44.2
-fast      rejection 2 MHz     38.4     39.7     0.8      41.0
-fast      trim code           0        1.8      1.5      5
+slow      f0 (MHz)            0.984    1.019    0.017    1.055
+slow      gain (dB)           -7.14    -6.63    0.31     -6.03
+slow      ripple (dB)         0.55     0.88     0.22     1.44
+slow      rejection 0.5 MHz   40.3     41.7     0.8      43.5
+slow      rejection 2 MHz     34.9     36.6     0.9      38.0
+slow      trim code           11       12.5     0.69     14
+fast      f0 (MHz)            0.967    0.986    0.011    1.004
+fast      gain (dB)           -6.58    -6.08    0.24     -5.67
+fast      ripple (dB)         1.04     1.27     0.19     1.76
+fast      rejection 0.5 MHz   40.2     41.8     0.8      43.0
+fast      rejection 2 MHz     37.8     38.7     0.5      39.6
+fast      trim code           1        1.9      0.72     3
 ========  ==================  =======  =======  =======  =======
 
-The f0_mismatch row is met at both corners, and so are gain and both rejections. The ripple
-row of 2 dB is missed by fast samples 2, 14 and 19 (2.17, 2.06 and 2.07 dB), as the open list
-says. One slow sample needs code 15 and four fast samples code 0, each within half a step of the
-target, so the trim range has little left at either end once process and mismatch add.
+The f0_mismatch row is met at both corners, and so are the gain, both rejections and the
+ripple. The trim codes keep one code spare at the top at slow and one at the bottom at fast.
 
 1.2 One hundred samples outside CI
 ==================================

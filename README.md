@@ -37,39 +37,38 @@ Figures from `signoff run signoff/tonepass.toml`, with ind_float extracted (capa
 
 | Row | Limit | tt | slow | fast | slow mismatch | fast mismatch | Unit |
 |---|---|---|---|---|---|---|---|
-| f0 | 0.9 to 1.1 | 1.004 | 1.013 | 0.9916 |  |  | MHz |
-| f0_mismatch | 0.9 to 1.1 |  |  |  | 1.062 | 0.9571 | MHz |
-| f0_stretch | 0.95 to 1.05 (stretch) | 1.004 | 1.013 | 0.9916 |  |  | MHz |
-| gain | -7.5 to -4.5 | -6.341 | -6.592 | -6.048 |  |  | dB |
-| reject_500k | at least 30 | 42.82 | 42.48 | 43.05 |  |  | dB |
-| reject_2m | at least 30 | 38.35 | 37.68 | 39.27 |  |  | dB |
-| noise | at most 150 | 107.3 | 86.28 | 132.2 |  |  | uV |
-| im3 | at most -40 |  |  |  |  |  | dBc |
-| im3_stretch | at most -46 (stretch) |  |  |  |  |  | dBc |
-| function_tt | -7.5 to -4.5 | -6.336 |  |  |  |  | dB |
-| function | -7.5 to -4.5 | -6.336 | -6.569 | -6.079 |  |  | dB |
-| stability | at most -40 | -55.48 | -60 | -53.39 |  |  | dB |
-| power | at most 1.2 | 0.9722 |  |  |  |  | mW |
-| settle | at most 20 | 10.61 | 14.25 | 10.56 |  |  | us |
-| startup | at most 1 | 0.002595 | 0.003618 | 5.12e-05 |  |  | % |
+| f0 | 0.9 to 1.1 | 0.994 | 1.047 | 0.9893 |  |  | MHz |
+| f0_mismatch | 0.9 to 1.1 |  |  |  | 1.055 | 0.967 | MHz |
+| f0_stretch | 0.95 to 1.05 (stretch) | 0.994 | 1.047 | 0.9893 |  |  | MHz |
+| gain | -7.5 to -4.5 | -6.3 | -6.594 | -6.031 |  |  | dB |
+| reject_500k | at least 30 | 41.5 | 43.26 | 42.12 |  |  | dB |
+| reject_2m | at least 30 | 38.01 | 35.37 | 38.57 |  |  | dB |
+| noise | at most 150 | 104.5 | 84.41 | 128.7 |  |  | uV |
+| im3 | at most -40 | -50.93 | -44.41 | -47.83 |  |  | dBc |
+| im3_stretch | at most -46 (stretch) | -50.93 | -44.41 | -47.83 |  |  | dBc |
+| function_tt | -7.5 to -4.5 | -6.303 |  |  |  |  | dB |
+| function | -7.5 to -4.5 | -6.303 | -6.704 | -6.054 |  |  | dB |
+| stability | at most -40 | -59.73 | -64.22 | -57.35 |  |  | dB |
+| power | at most 1.2 | 0.9771 |  |  |  |  | mW |
+| settle | at most 20 | 10.67 | 14.45 | 10.6 |  |  | us |
+| startup | at most 1 | 0.002637 | 0.003727 | 5.064e-05 |  |  | % |
 | model_f0 | at most 2 |  |  |  |  |  | % |
-| gain_mismatch | -7.5 to -4.5 |  |  |  | -7.295 | -6.564 | dB |
-| reject_500k_mismatch | at least 30 |  |  |  | 40.72 | 40.84 | dB |
-| reject_2m_mismatch | at least 30 |  |  |  | 34.89 | 38.35 | dB |
-| ripple_mismatch | at most 2 |  |  |  | 1.668 | 2.168 | dB |
-| ripple | at most 2 | 1.124 | 0.9315 | 1.439 |  |  | dB |
-| im3_neighbour | at most -40 |  |  |  |  |  | dBc |
+| gain_mismatch | -7.5 to -4.5 |  |  |  | -7.144 | -6.578 | dB |
+| reject_500k_mismatch | at least 30 |  |  |  | 40.32 | 40.17 | dB |
+| reject_2m_mismatch | at least 30 |  |  |  | 34.92 | 37.75 | dB |
+| ripple_mismatch | at most 2 |  |  |  | 1.444 | 1.757 | dB |
+| ripple | at most 2 | 0.8156 | 0.5983 | 1.078 |  |  | dB |
+| im3_neighbour | at most -40 | -53.87 | -52.55 | -40.61 |  |  | dBc |
 <!-- results end -->
 
-The im3 rows are empty because every im3 run of that sign-off run stopped on a testbench bug
-that has since been fixed (the save list of the transient was left in force, so the next
-witness printed nothing). Rerun alone after the fix, the im3 bench gave -50.5, -49.9 and
--49.1 dBc at tt, slow and fast at the chosen code, and -57.8, -42.7 and -41.0 dBc at the
-neighbouring code. The ripple_mismatch row is missed at three fast samples (2.06 to 2.17 dB),
-as the open list says. The drawn floating inductor meets its loss row at every corner on its
-own configuration: +0.016, +0.328 and -0.317 % at tt, slow and fast, with DRC, LVS and
-extraction clean. The model_f0 row has no bench yet. The sign-off run took 30 minutes on 4
-cores with other simulations sharing the machine. The whole of .ci/run took 25 minutes in a fresh clone with an empty HOME, on 8 cores shared with three other simulations.
+The f0_stretch row at slow (1.047 MHz) and the im3_stretch row at slow (-44.4 dBc) show how
+the slow corner trims: code 13 was chosen there, 1.96 % above the 0.982 MHz target at 27 C, and
+at -40 C and 1.62 V f0 is a further 4.6 % higher. At the neighbouring code 12 the IM3 at slow is -52.5 dBc.
+The IM3 at fast at the neighbouring code 1 (-40.6 dBc) is the nearest to its limit. The drawn
+floating inductor meets its loss row at every corner on its own configuration (+0.016, +0.328
+and -0.317 %) with DRC, LVS and extraction clean. The model_f0 row has no bench yet. The whole
+of .ci/run took 20 minutes in a fresh clone with an empty HOME, on 8 cores with nothing else
+running.
 
 ## 2. Set-up
 
