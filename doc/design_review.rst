@@ -189,9 +189,9 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
        ota_sido and then its ota_diso give the largest products, and in the filter the IM3
        follows the current in L2 that Gl sets, not Gs. The passband is therefore flattened
        with a stronger Gs only.
-     - im3 and the project's im3_neighbour row at every corner. The sign-off run gives -44.4
-       and -52.5 dBc at slow (codes 13 and 12) and -47.8 and -40.6 dBc at fast (codes 2 and
-       1).
+     - im3 and the project's im3_neighbour row at every corner. The sign-off run (schematic,
+       ind_float extracted) gives -44.4 and -52.5 dBc at slow (codes 13 and 12) and -47.8 and
+       -40.6 dBc at fast (codes 2 and 1).
    * - R14
      - At fast the PMOS low-voltage cascode mirrors were in triode and the inductors' net Q
        was negative.
@@ -215,8 +215,8 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
      - eats margin
      - Mirror at L = 1 with two units a side. ota_diso's excess noise fell from 5.9 to 5.3
        times 4kT/gm.
-     - noise row at every corner. The figure at fast (128.7 uV in the 100-sample run's
-       nominal case) is above the 125 uV goal, as the open list says.
+     - noise row at every corner. The figure at fast (128.7 uV in the sign-off run,
+       schematic with ind_float extracted) is above the 125 uV goal, as the open list says.
    * - R17
      - Slow sample 3 needed more than code 15 and the bench printed code 15 without a
        warning.

@@ -193,13 +193,13 @@ def bias_core():
 
     # PMOS mirror, each device two levels of eight 2/2 units
     stack(sheet, "MP3", 8, plvt, [(1800, -360), (2160, -360)], 2, 2, "ps3", "pgate", "vdd",
-          note="16/4 as 16 units of 2/2, 0.28 uA a unit, VSD 0.27 V")
+          note="16/4 as 16 units of 2/2, 0.28 uA a unit, VSD 0.29 V")
     stack(sheet, "MP4", 8, plvt, [(1800, -200), (2160, -200)], 2, 2, "ps4", "pgate", "vdd",
           note="diode through its cascode")
     stack(sheet, "MP5", 8, plvt, [(1800, -40), (2160, -40)], 2, 2, "ps5", "pgate", "vdd", note="output, 1:1")
     sheet.fet("MP3C", plvt, 0, -200, 8, 0.5, 4, "ncas", "pcas", "ps3", note="cascode, holds VSD of MP3")
     sheet.fet("MP4C", plvt, 360, -200, 8, 0.5, 4, "pgate", "pcas", "ps4",
-              note="cascode, VSD 0.32 V, 0.24 V at fast")
+              note="cascode, VSD 0.32 V; in triode at fast, 0.12 V against VDSAT 0.16 V, which only shifts the diode's VSD")
     sheet.fet("MP5C", plvt, 720, -200, 8, 0.5, 4, "iout", "pcas", "ps5", note="cascode")
 
     # Cascode bias resistors
@@ -312,10 +312,10 @@ NOTES = {
     "RC5": "0.05 V at 3.9 uA",
     "MD5C": "cascode",
     "MD5": "reference, 0.13 uA a copy, gm/ID 12",
-    "MTGIN": "3.04 uA",
+    "MTGIN": "2.99 uA, VSD 0.17 V",
     "MTGINC": "cascode, 4/1 a copy",
-    "MTGS": "2.66 uA",
-    "MTGL": "1.90 uA",
+    "MTGS": "2.62 uA",
+    "MTGL": "1.87 uA",
     "MTL1Z": "7.49 uA, four ota_diso",
     "MTL1X": "10.1 uA, six ota_sido",
     "MTL2Z": "3.80 uA",

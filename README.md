@@ -67,8 +67,8 @@ at -40 C and 1.62 V f0 is a further 4.6 % higher. At the neighbouring code 12 th
 The IM3 at fast at the neighbouring code 1 (-40.6 dBc) is the nearest to its limit. The drawn
 floating inductor meets its loss row at every corner on its own configuration (+0.016, +0.328
 and -0.317 %) with DRC, LVS and extraction clean. The model_f0 row has no bench yet. The whole
-of .ci/run took 20 minutes in a fresh clone with an empty HOME, on 8 cores with nothing else
-running.
+of .ci/run took 20 and 22 minutes in two runs, each in a fresh clone with an empty HOME and the
+shared folder beside it, on 8 cores with nothing else running.
 
 ## 2. Set-up
 
