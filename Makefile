@@ -41,8 +41,10 @@ sizing:
 	$(PYTHON) -m tonepass.ladder
 
 results:
-	$(PYTHON) -m tonepass.results build/signoff/tonepass/spec/values.csv README.md \
-	    signoff/tonepass.limits.toml signoff/tonepass.toml
+	for document in README.md doc/datasheet.rst; do \
+	    $(PYTHON) -m tonepass.results build/signoff/tonepass/spec/values.csv $$document \
+	        signoff/tonepass.limits.toml signoff/tonepass.toml || exit 1; \
+	done
 
 # twice the settling of im3; it must agree with im3 within 1 dB
 im3-long: netlist

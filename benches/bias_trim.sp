@@ -138,7 +138,7 @@ let const.unit[5] = i(vs_l2z)/30
 let const.unit[6] = i(vs_l2x)/13
 let const.unit[7] = i(vs_l3z)/59
 let const.unit[8] = i(vs_l3x)/80
-let const.unit[9] = i(vs_buf)/10
+let const.unit[9] = i(vs_buf)/34
 setplot const
 let ratio = abs(unit/unit[3] - 1)*100
 let tree_ratio_error_pct = vecmax(ratio)

@@ -1,7 +1,7 @@
-buffer output level, gain and gm of the source follower
+buffer output level, gain, gm and bias filter of the source follower
 * ----------------------------------------------------------------------------
 * buffer.sp
-* Output level, gain and gm of the buffer
+* Output level, gain, gm and bias filter of the buffer
 * ----------------------------------------------------------------------------
 
 vdd  vdd 0  {vdd}
@@ -9,8 +9,8 @@ vdd  vdd 0  {vdd}
 * input held at VCM, 0.55 VDD, with a 1 V ac test signal
 vin  in  0  dc {0.55*vdd} ac 1
 
-* 10 uA from the bias tree
-ibias 0 ibias 10u
+* ib_buf at code 8 and tt, 34 tree copies as the bias_trim bench prints it
+ibias 0 ibias dc 4.235u ac 0
 
 xbuf in out ibias vdd 0 buffer
 cload out 0 2p
@@ -61,6 +61,19 @@ let buffer_gout_us = 1e6/mag(v(out))
 let buffer_gm_us = buffer_gout_us*const.gain_hold[0]
 echo "buffer_gout_us = $&buffer_gout_us"
 echo "buffer_gm_us = $&buffer_gm_us"
+
+* ----------------------------------------------------------------------------
+* Sink gate filter
+* ----------------------------------------------------------------------------
+
+* sink gate against the diode node
+alter iprobe ac = 0
+alter ibias ac = 1
+ac dec 50 1e3 1e7
+let gate_ratio = mag(v(xbuf.sink)/v(ibias))
+meas ac buffer_gate_pole_hz when gate_ratio = 0.70711
+let buffer_gate_pole_khz = buffer_gate_pole_hz/1e3
+echo "buffer_gate_pole_khz = $&buffer_gate_pole_khz"
 .endc
 
 .end

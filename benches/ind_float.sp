@@ -4,9 +4,10 @@
 * Inductance and series loss of the floating inductor
 * ----------------------------------------------------------------------------
 
-* The bias pins get the currents of the typical trim code at every corner.
-.param ibz = 3.81u
-.param ibx = 1.667u
+* The bias pins get the tree's currents at code 8 and tt at every corner, as
+* the bias_trim bench prints them (30 and 13 copies of 0.1246 uA).
+.param ibz = 3.737u
+.param ibx = 1.619u
 .param vcm = {0.55*vdd}
 
 * supply and reference

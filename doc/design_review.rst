@@ -231,9 +231,12 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
      - Three factor-of-two slips in the trimmed benches' figure code and swapped reference
        tones left every test passing.
      - hides a miss
-     - Tests of the ac, im3 and function figure code on the RC stand-in against analytic
-       answers.
-     - not built yet; listed in the open list.
+     - Tests of the ac, im3 and function figure code on behavioural stand-ins with analytic
+       answers: a band-pass for f0, gain and integrated noise, two cubic stand-ins whose
+       unequal IM3 products are worse on the lower side in one and the upper in the other,
+       and a resonator across a known supply load for tone gain, ringdown and power.
+     - tests/test_trimmed_benches.py; tests/test_slips.py applies each of the four slips,
+       and the reverse tone-amplitude slip, as a patch to a copy and requires a failure.
    * - R19
      - The review table cited block benches that CI never runs.
      - hides a gap
@@ -244,7 +247,7 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
        pinned unused, and device comments contradicted the operating point.
      - hygiene
      - The witness rejects a non-finite reading and checks the supply after every change of
-       code. matplotlib is dropped. Every device comment is restated from the operating
-       point at tt.
+       code. matplotlib was dropped, and is pinned again only because the datasheet's plot
+       script imports it. Every device comment is restated from the operating point at tt.
      - tests/test_witness.py.
 

@@ -28,8 +28,9 @@ def test_worst_per_corner_in_both_orders(tmp_path):
 
 
 def test_table_lands_between_the_markers(tmp_path):
+    begin, end = results.MARKERS[".md"]
     readme = tmp_path / "README.md"
-    readme.write_text(f"# Title\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
+    readme.write_text(f"# Title\n\n{begin}\nold\n{end}\n\nafter\n")
     assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(readme), str(LIMITS)]) == 0
     text = readme.read_text()
     assert "old" not in text and "after" in text
@@ -56,3 +57,24 @@ def test_project_rows_join_the_locked_ones(tmp_path):
     assert "f0_mismatch" in rows and "ripple_mismatch" in rows
     with pytest.raises(MeasureError):
         results.limits(LIMITS, LIMITS)
+
+
+def test_datasheet_table_names_each_row_source(tmp_path):
+    begin, end = results.MARKERS[".rst"]
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(f"Title\n=====\n\n{begin}\n\nold\n\n{end}\n\nafter\n")
+    assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(sheet), str(LIMITS)]) == 0
+    text = sheet.read_text()
+    assert "old" not in text and "after" in text
+    block = text.split("   * - f0", 1)[1].split("   * - ", 1)[0]
+    assert block.split("\n     - ")[1:5] == ["0.9 to 1.1", "1.004", "0.93", ""]
+    assert "   * - model_f0\n" in text
+    model = text.split("   * - model_f0\n", 1)[1].split("\n\n", 1)[0]
+    assert model.rstrip().endswith("- model")
+    assert block.rstrip().endswith("- transistors")
+
+
+def test_unknown_document_kind_fails(tmp_path):
+    sheet = tmp_path / "datasheet.txt"
+    sheet.write_text("no markers\n")
+    assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(sheet), str(LIMITS)]) == 1

@@ -185,7 +185,7 @@ def test_span_falling_fails():
 @pytest.mark.parametrize("f0, neighbour", [(0.97e6, 9), (1.0e6, 7)], ids=["below target", "above target"])
 def test_im3_taken_at_the_neighbour_too(monkeypatch, f0, neighbour):
     measured = []
-    monkeypatch.setattr(filterbench, "run_im3", lambda filter_, code: measured.append(code) or {"im3_dbc": -40.0 - code})
+    monkeypatch.setattr(filterbench, "run_im3", lambda filter_, code, **keywords: measured.append(code) or {"im3_dbc": -40.0 - code})
     monkeypatch.setattr(filterbench, "BENCHES", {"im3": filterbench.run_im3})
     filter_ = Searched(8, {7: 0.94e6, 8: f0, 9: 1.03e6})
     figures = printed(filterbench.trimmed_bench(filter_, "im3"))

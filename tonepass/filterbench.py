@@ -255,10 +255,10 @@ def transient(filter_, name, step, stop, start, vectors):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(len(vectors))]
 
 
-def run_im3(filter_, code, settle=40e-6):
+def run_im3(filter_, code, settle=40e-6, name="im3"):
     # a 20 us coherent record after the settling time
     stop = settle + 20e-6
-    time, (out,) = transient(filter_, "im3", "4n", f"{stop:g}", f"{settle - 4e-6:g}", ["v(out)"])
+    time, (out,) = transient(filter_, name, "4n", f"{stop:g}", f"{settle - 4e-6:g}", ["v(out)"])
     low = abs(measure.tone(time, out, 0.95e6, settle, stop))
     high = abs(measure.tone(time, out, 1.05e6, settle, stop))
     return {"im3_dbc": measure.im3_dbc(time, out, 0.95e6, 1.05e6, settle, stop),
@@ -308,7 +308,7 @@ def trimmed_bench(filter_, bench):
     neighbour = measure.neighbour_code(code, seen[code], TARGET_HZ)
     if bench == "im3" and neighbour is not None:
         filter_.at_corner(neighbour)
-        figures |= {"neighbour_code": neighbour, "im3_neighbour_dbc": run_im3(filter_, neighbour)["im3_dbc"]}
+        figures |= {"neighbour_code": neighbour, "im3_neighbour_dbc": run_im3(filter_, neighbour, name="im3_neighbour")["im3_dbc"]}
     lines = [f"search_code{searched}_mhz = {f0 / 1e6:.6g}" for searched, f0 in sorted(seen.items())]
     lines += [f"trim_code = {code}",
               f"trim_residual_pct = {measure.trim_residual_pct(seen[code], TARGET_HZ):.4g}"]
@@ -324,6 +324,13 @@ def span_bench(filter_):
     return lines + [f"span_ratio = {figures['span_ratio']:.5g}", f"step_max_pct = {figures['step_max_pct']:.4g}"]
 
 
+def signoff_environment():
+    """Run folder, header, netlist, supply and temperature that signoff gives a command bench."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
 def main(argv):
     modes = [*BENCHES, "span"]
     if len(argv) != 2 or argv[1] not in modes:
@@ -331,9 +338,7 @@ def main(argv):
         return 2
     bench = argv[1]
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, vdd, temp = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"error: the bench runs under signoff, which sets {error}", file=sys.stderr)
         return 2

@@ -11,7 +11,9 @@ from pathlib import Path
 from .measure import MeasureError
 
 CORNERS = ("tt", "slow", "fast")
-BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+PLACES = (*CORNERS, "slow mismatch", "fast mismatch")
+MARKERS = {".md": ("<!-- results begin -->", "<!-- results end -->"),
+           ".rst": (".. results begin", ".. results end")}
 
 # Every bench that holds ind_float simulates its extracted layout, which the
 # run's cells.spice holds, while signoff's values.csv names every netlist
@@ -60,21 +62,43 @@ def worst_by_corner(values_csv, rows):
     return found
 
 
+def bound_text(row):
+    bound = " to ".join(f"{row[side]:g}" for side in ("min", "max") if side in row)
+    bound = ("at least " if "max" not in row else "at most " if "min" not in row else "") + bound
+    return bound + " (stretch)" * bool(row.get("stretch"))
+
+
+def cells(found, name):
+    return [f"{found[name][place]:.4g}" if place in found.get(name, {}) else "" for place in PLACES]
+
+
 def table(found, rows, run, netlist):
-    places = [*CORNERS, "slow mismatch", "fast mismatch"]
-    lines = [f"| Row | Limit | {' | '.join(places)} | Unit |", "|---" * (len(places) + 3) + "|"]
+    lines = [f"| Row | Limit | {' | '.join(PLACES)} | Unit |", "|---" * (len(PLACES) + 3) + "|"]
     for name, row in rows.items():
-        bound = " to ".join(f"{row[side]:g}" for side in ("min", "max") if side in row)
-        bound = ("at least " if "max" not in row else "at most " if "min" not in row else "") + bound
-        bound += " (stretch)" * bool(row.get("stretch"))
-        cells = [f"{found[name][place]:.4g}" if place in found.get(name, {}) else "" for place in places]
-        lines.append(f"| {name} | {bound} | {' | '.join(cells)} | {row.get('unit', '')} |")
+        lines.append(f"| {name} | {bound_text(row)} | {' | '.join(cells(found, name))} | {row.get('unit', '')} |")
     return "\n".join([f"Figures from `{run}`, {netlist}; an empty cell was not run or not measured.", "", *lines])
+
+
+# The model bench's rows are the Verilog-A model's, every other row the transistors'.
+def source(name):
+    return "model" if name.startswith("model") else "transistors"
+
+
+def table_rst(found, rows, run, netlist):
+    header = ["Row", "Limit", *PLACES, "Unit", "Source"]
+    lines = [f"Figures from ``{run}``, {netlist}. The model rows are the Verilog-A model's, with its",
+             "parameters measured on the same netlists. An empty cell was not run or not measured.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - " + "\n     - ".join(header)]
+    for name, row in rows.items():
+        entries = [name, bound_text(row), *cells(found, name), row.get("unit", ""), source(name)]
+        lines.append("   * - " + "\n     - ".join(entries))
+    return "\n".join(lines)
 
 
 def main(argv):
     if len(argv) < 4:
-        print("usage: python3 -m tonepass.results VALUES_CSV README CONFIG_TOML...", file=sys.stderr)
+        print("usage: python3 -m tonepass.results VALUES_CSV README.md|DATASHEET.rst CONFIG_TOML...", file=sys.stderr)
         return 2
     values_csv, readme, configs = argv[1], argv[2], argv[3:]
     try:
@@ -83,13 +107,21 @@ def main(argv):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    suffix = Path(readme).suffix
+    if suffix not in MARKERS:
+        print(f"error: {readme} is neither Markdown nor reStructuredText", file=sys.stderr)
+        return 1
+    begin, end = MARKERS[suffix]
     text = Path(readme).read_text()
-    if BEGIN not in text or END not in text:
+    if begin not in text or end not in text:
         print(f"error: {readme} has no results markers", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    Path(readme).write_text(f"{head}{BEGIN}\n{table(found, rows, 'signoff run signoff/tonepass.toml', NETLIST)}\n{END}{tail}")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    write = table if suffix == ".md" else table_rst
+    body = write(found, rows, "signoff run signoff/tonepass.toml", NETLIST)
+    separator = "\n" if suffix == ".md" else "\n\n"
+    Path(readme).write_text(f"{head}{begin}{separator}{body}{separator}{end}{tail}")
     return 0
 
 

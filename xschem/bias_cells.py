@@ -266,7 +266,8 @@ CASCODE_RESISTOR = [40, 40, 40, 22, 16, 13]
 # filter built to the prototype has 1.4 dB of ripple at fast, and a stronger
 # source termination flattens it.  A stronger Gl would too, but it raises
 # the current in L2 and with it the IM3.  Gin takes 24 copies to hold the
-# midband gain.
+# midband gain.  ib_buf takes 34 copies for the buffer's four-unit diode, whose
+# 32-unit sink then draws about 33 uA.
 TREE = [
     ("ib_gin", 24),
     ("ib_gs", 21),
@@ -277,7 +278,7 @@ TREE = [
     ("ib_l2x", 13),
     ("ib_l3z", 59),
     ("ib_l3x", 80),
-    ("ib_buf", 10),
+    ("ib_buf", 34),
 ]
 
 # Device notes, from the operating point at code 8 and tt
@@ -316,13 +317,13 @@ NOTES = {
     "MTGINC": "cascode, 4/1 a copy",
     "MTGS": "2.62 uA",
     "MTGL": "1.87 uA",
-    "MTL1Z": "7.49 uA, four ota_diso",
-    "MTL1X": "10.1 uA, six ota_sido",
-    "MTL2Z": "3.80 uA",
-    "MTL2X": "1.65 uA",
-    "MTL3Z": "7.49 uA, four ota_diso",
-    "MTL3X": "10.1 uA, six ota_sido",
-    "MTBUF": "1.27 uA",
+    "MTL1Z": "7.35 uA, four ota_diso",
+    "MTL1X": "9.96 uA, six ota_sido",
+    "MTL2Z": "3.74 uA",
+    "MTL2X": "1.62 uA",
+    "MTL3Z": "7.35 uA, four ota_diso",
+    "MTL3X": "9.96 uA, six ota_sido",
+    "MTBUF": "4.24 uA",
 }
 
 
@@ -456,21 +457,21 @@ def vcm_ref():
 # buffer
 # ----------------------------------------------------------------------------
 
-BUFFER_BIAS = 1         # copies in the ibias diode
-BUFFER_SINK = 27        # copies in the sink, 27 x ibias
+BUFFER_BIAS = 4         # copies in the ibias diode
+BUFFER_SINK = 32        # copies in the sink, 8 x ibias
 
 
 def buffer():
     sheet = Sheet("buffer", banner("buffer.sch", "NMOS source follower output buffer"))
     nlvt = "nfet_01v8_lvt"
-    sheet.fet("MF", nlvt, 0, -200, 40, 0.5, 8, "vdd", "in", "out", note="about 0.7 mS at 35 uA")
-    sheet.row("MB", BUFFER_BIAS, nlvt, 0, 40, 4, 1, "ibias", "ibias", "vss", note="bias diode, copies of 4/1")
-    sheet.row("MS", BUFFER_SINK, nlvt, 0, 200, 4, 1, "out", "sink", "vss", note="sink, 27 x ibias, about 34 uA")
+    sheet.fet("MF", nlvt, 0, -200, 40, 0.5, 8, "vdd", "in", "out", note="0.68 mS at 33 uA, tt")
+    sheet.row("MB", BUFFER_BIAS, nlvt, 0, 40, 4, 1, "ibias", "ibias", "vss", note="bias diode, four 4/1 units, 1.06 uA a unit, VGS 0.48 V")
+    sheet.row("MS", BUFFER_SINK, nlvt, 0, 200, 4, 1, "out", "sink", "vss", note="sink, 8 x ibias, 33 uA, VDS 0.40 V")
 
-    # The sink copies the bias noise 27 times straight into OUT, so its gate
-    # is filtered, pole near 80 kHz.
+    # The sink copies the bias noise eight times straight into OUT, so its
+    # gate is filtered, with the pole at 74 kHz.
     sheet.resistor("RF", 360, 40, 0.35, 200, "ibias", "sink", note="about 190k")
-    sheet.mim("CF1", 720, 40, 50, 50, "sink", "vss", note="2 x 5 pF")
+    sheet.mim("CF1", 720, 40, 50, 50, "sink", "vss", note="2 x 5 pF, pole 74 kHz with RF")
     sheet.mim("CF2", 1080, 40, 50, 50, "sink", "vss")
     sheet.wire_load("CW1", 360, -200, "10f", "out")
 

@@ -1,0 +1,512 @@
+# ----------------------------------------------------------------------------
+# test_trimmed_benches.py
+# Trimmed bench figures against analytic stand-ins
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import constants, integrate, optimize
+
+from tonepass import filterbench, measure
+from tonepass.filterbench import TARGET_HZ, Trimmed
+from tonepass.measure import MeasureError
+from tonepass.ngspice import Session
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests/cases"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
+
+VDD     = 1.8
+TEMP    = 27.0
+CODES   = range(16)
+SWEEP   = (0.2e6, 5e6)
+NOISE   = (0.5e6, 2e6)
+
+# Tones of the im3 and function benches, 25 mVpp each from the source EMF. The
+# peak is kept apart from TONE_VOLTS, so a slip in that constant fails here too.
+PEAK      = 12.5e-3
+IM3_TONES = (0.95e6, 1.05e6)
+TONE_HZ   = 1e6
+JAM_HZ    = 2e6
+BURST     = (40e-6, 80e-6)
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+VALUE    = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+
+# ----------------------------------------------------------------------------
+# Stand-in element values
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def parameters(path):
+    """The .param values of a stand-in; anything not of the form name = number fails."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        body = line[len(".param"):]
+        pairs = re.findall(r"(\w+)\s*=\s*(\S+)", body)
+        if not pairs or re.sub(r"\w+\s*=\s*\S+", "", body).strip():
+            raise ValueError(f"{path}: cannot read {line!r}")
+        found |= {name: spice_number(value) for name, value in pairs}
+    if not found:
+        raise ValueError(f"{path} holds no .param line")
+    return found
+
+
+def fixture_ohms(name):
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)\s*$", filterbench.FIXTURE, re.MULTILINE)
+    if not match:
+        raise ValueError(f"the bench fixture holds no resistor {name}")
+    return spice_number(match[1])
+
+
+# ----------------------------------------------------------------------------
+# Analytic model of a stand-in
+# ----------------------------------------------------------------------------
+
+class Standin:
+    """Band-pass of two gm-C integrators, optionally followed by a cubic and a first-order tilt."""
+
+    def __init__(self, name):
+        self.path = CASES / name
+        self.values = parameters(self.path)
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+    def omega0(self, code):
+        return (self["gm0"] + self["gmstep"] * code) / self["cap"]
+
+    def band(self, freq, code):
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        w0 = self.omega0(code)
+        return self["k"] * w0 * s / (s ** 2 + s * w0 / self["q"] + w0 ** 2)
+
+    def tilt(self, freq):
+        if "gtilt" not in self.values:
+            return np.ones_like(np.asarray(freq, dtype=float))
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        pole = self["gtilt"] / self["ctilt"]
+        low = pole / (s + pole)
+        return self["lowpass"] * low + (1 - self["lowpass"]) * (1 - low)
+
+    def response(self, freq, code):
+        return self.band(freq, code) * self.values.get("c1", 1.0) * self.tilt(freq)
+
+    def passband(self, code):
+        """f0 as the geometric mean of the -3 dB edges, and the gain there."""
+        def level(freq):
+            return 20 * np.log10(abs(self.response(freq, code)))
+
+        grid = np.geomspace(*SWEEP, 4001)
+        start = grid[np.argmax(level(grid))]
+        peak = optimize.minimize_scalar(lambda logf: -level(math.exp(logf)),
+                                        bracket=(math.log(start) - 0.01, math.log(start), math.log(start) + 0.01))
+        peak_hz = math.exp(peak.x)
+        threshold = level(peak_hz) - 3.0
+        low = optimize.brentq(lambda freq: level(freq) - threshold, SWEEP[0], peak_hz, xtol=1e-3)
+        high = optimize.brentq(lambda freq: level(freq) - threshold, peak_hz, SWEEP[1], xtol=1e-3)
+        f0 = math.sqrt(low * high)
+        return f0, float(level(f0))
+
+    def code(self):
+        f0 = {code: self.passband(code)[0] for code in CODES}
+        return min(CODES, key=lambda code: abs(f0[code] - TARGET_HZ))
+
+    def noise_uvrms(self, code):
+        """The source resistor's thermal noise at the output, referred to the input by the midband gain."""
+        f0, gain_db = self.passband(code)
+        density = 4 * constants.k * (TEMP + constants.zero_Celsius) * fixture_ohms("rsource")
+        power, _ = integrate.quad(lambda freq: density * abs(self.response(freq, code)) ** 2, *NOISE,
+                                  points=[f0], limit=200, epsabs=0, epsrel=1e-9)
+        return math.sqrt(power) / 10 ** (gain_db / 20) * 1e6
+
+    def im3(self, code, amplitude=PEAK, swapped=False):
+        """Tone levels and both third-order products of the cubic, each against its nearer tone."""
+        f1, f2 = IM3_TONES
+        x1, x2 = (amplitude * abs(self.band(freq, code)) for freq in (f1, f2))
+        c1, c3 = self["c1"], self["c3"]
+        tone1 = abs(c1 * x1 + c3 * (0.75 * x1 ** 3 + 1.5 * x1 * x2 ** 2)) * abs(self.tilt(f1))
+        tone2 = abs(c1 * x2 + c3 * (0.75 * x2 ** 3 + 1.5 * x2 * x1 ** 2)) * abs(self.tilt(f2))
+        lower = 0.75 * abs(c3) * x1 ** 2 * x2 * abs(self.tilt(2 * f1 - f2))
+        upper = 0.75 * abs(c3) * x1 * x2 ** 2 * abs(self.tilt(2 * f2 - f1))
+        if swapped:
+            tone1, tone2 = tone2, tone1
+        return {"tone_low_db": 20 * math.log10(tone1 / amplitude), "tone_high_db": 20 * math.log10(tone2 / amplitude),
+                "lower_dbc": 20 * math.log10(lower / tone1), "upper_dbc": 20 * math.log10(upper / tone2)}
+
+    def state_space(self, code):
+        w0 = self.omega0(code)
+        return w0 * np.array([[-1 / self["q"], -1.0], [1.0, 0.0]]), w0 * np.array([self["k"], 0.0])
+
+    def burst(self, code, time):
+        """Exact band output for the function bench's two bursts, each stopped by its negative copy."""
+        a, b = self.state_space(code)
+        eigen, vectors = np.linalg.eig(a)
+        inverse = np.linalg.inv(vectors)
+        output = np.zeros_like(time)
+        for freq in (TONE_HZ, JAM_HZ):
+            omega = 2 * np.pi * freq
+            phasor = np.linalg.solve(1j * omega * np.eye(2) - a, b * PEAK)
+            for start, sign in ((BURST[0], 1.0), (BURST[1], -1.0)):
+                after = time >= start
+                delay = time[after] - start
+                steady = np.imag(phasor[0] * np.exp(1j * omega * delay))
+                free = (vectors @ (np.exp(np.outer(eigen, delay)) * (inverse @ np.imag(phasor))[:, None]))[0].real
+                output[after] += sign * (steady - free)
+        return output
+
+
+def window(time, signal, start, stop):
+    inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    return signal[inside]
+
+
+def deviation_peak(values):
+    return float(np.max(np.abs(values - values.mean())))
+
+
+# ----------------------------------------------------------------------------
+# Benches run as signoff runs them, on a stand-in
+# ----------------------------------------------------------------------------
+
+def kit_present():
+    if not LIBRARY.exists() or shutil.which("ngspice") is None:
+        pytest.fail("the kit's combined model library and ngspice are needed; the test cannot run without them")
+
+
+def bench_deck(folder, bench, standin):
+    header = folder / "header.spice"
+    header.write_text(f".lib {LIBRARY} tt\n.option seed=1\n.temp {TEMP:g}\n.param vdd={VDD:g}\n")
+    text = filterbench.deck(bench, header, standin, ROOT)
+    top = f'.include "{ROOT}/spice/tonepass.spice"\n'
+    if top not in text:
+        pytest.fail("the bench deck no longer includes the filter's top level where the stand-in replaces it")
+    deck = folder / f"{bench}.sp"
+    # the stand-in holds the whole filter, so the real top level stays out
+    deck.write_text(text.replace(top, ""))
+    return deck
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise ValueError(f"bench printed {line!r}")
+        found[name] = float(value)
+    return found
+
+
+def run(folder, bench, name):
+    kit_present()
+    deck = bench_deck(folder, bench, CASES / name)
+    with Session(deck, folder / f"{bench}.log") as session:
+        filter_ = Trimmed(session, folder, VDD, TEMP, ramped=bench == "function")
+        return figures(filterbench.trimmed_bench(filter_, bench))
+
+
+@pytest.fixture(scope="module")
+def ac(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("ac"), "ac", "trim_bandpass.spice")
+
+
+@pytest.fixture(scope="module")
+def im3_lower(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("im3_lower"), "im3", "trim_cubic_lowpass.spice")
+
+
+@pytest.fixture(scope="module")
+def im3_upper(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("im3_upper"), "im3", "trim_cubic_highpass.spice")
+
+
+@pytest.fixture(scope="module")
+def function(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("function"), "function", "trim_resonator.spice")
+
+
+# ----------------------------------------------------------------------------
+# Garbled or missing results, without ngspice
+# ----------------------------------------------------------------------------
+
+class Results:
+    """Writes the given text for each wrdata file named in a command batch and answers prints."""
+
+    def __init__(self, folder, files, summary=None):
+        self.folder = folder
+        self.files = files
+        self.summary = summary or {}
+
+    def send(self, commands):
+        for command in commands:
+            if command.startswith("wrdata "):
+                name = command.split()[1]
+                if name in self.files:
+                    (self.folder / name).write_text(self.files[name])
+        return []
+
+    def values(self, commands):
+        self.send(commands)
+        return self.summary
+
+
+def loaded(folder, files, summary=None):
+    return Trimmed(Results(folder, files, summary), folder, VDD, TEMP)
+
+
+def table(*columns):
+    return "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in zip(*columns))
+
+
+def good_ac():
+    standin = Standin("trim_bandpass.spice")
+    freq = np.geomspace(*SWEEP, 301)
+    response = standin.response(freq, 9)
+    return table(freq, response.real, response.imag)
+
+
+def good_noise():
+    freq = np.linspace(*NOISE, 31)
+    return table(freq, np.full_like(freq, 1e-8))
+
+
+NOISE_SUMMARY = {"onoise_total": 1.0, "onoise_total_r.rsource": 1.0, "onoise_total_r.rsource_thermal": 1.0}
+
+
+@pytest.mark.parametrize("files, problem", [
+    ({"noise.txt": good_noise()}, "cannot read"),
+    ({"ac.txt": "", "noise.txt": good_noise()}, "holds no data"),
+    ({"ac.txt": "frequency v(out)\n", "noise.txt": good_noise()}, "holds no data"),
+    ({"ac.txt": "\n".join(good_ac().splitlines()[:-1] + ["2e6 0.5"]), "noise.txt": good_noise()}, "2 columns"),
+    ({"ac.txt": good_ac(), "noise.txt": ""}, "holds no data"),
+    ({"ac.txt": good_ac(), "noise.txt": good_noise().replace("1.000000000e-08\n", "\n", 1)}, "1 columns"),
+    ({"ac.txt": good_ac(), "noise.txt": good_noise().replace("1.000000000e-08", "nan", 1)}, "not a finite"),
+    ({"ac.txt": good_ac()}, "cannot read")],
+    ids=["ac missing", "ac empty", "ac header only", "ac short row", "noise empty", "noise short row",
+         "noise nan", "noise missing"])
+def test_ac_rejects_bad_results(tmp_path, files, problem):
+    with pytest.raises(MeasureError, match=problem):
+        filterbench.run_ac(loaded(tmp_path, files, NOISE_SUMMARY), 9)
+
+
+def two_tone_record(stop=60e-6):
+    time = np.arange(36e-6, stop + 1e-12, 4e-9)
+    signal = 0.9 + 0.05 * np.sin(2 * np.pi * 0.95e6 * time) + 0.03 * np.sin(2 * np.pi * 1.05e6 * time)
+    signal += 3e-4 * np.sin(2 * np.pi * 0.85e6 * time) + 1e-4 * np.sin(2 * np.pi * 1.15e6 * time)
+    return time, signal
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "holds no data"),
+    ("time v(out)\n", "holds no data"),
+    (table(two_tone_record()[0]), "1 columns"),
+    (table(*two_tone_record(50e-6)), "lies outside the data")],
+    ids=["empty", "header only", "missing column", "record too short"])
+def test_im3_rejects_bad_results(tmp_path, text, problem):
+    with pytest.raises(MeasureError, match=problem):
+        filterbench.run_im3(loaded(tmp_path, {"im3.txt": text}), 9)
+
+
+def test_im3_rejects_a_missing_record(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        filterbench.run_im3(loaded(tmp_path, {}), 9)
+
+
+RECORD_OHMS = 15e3
+
+
+def function_signals():
+    time = np.linspace(0, 110e-6, 11001)
+    vcm = np.minimum(time / filterbench.RAMP_SECONDS, 1.0) * VDD / 2
+    burst = (time >= BURST[0]) & (time < BURST[1])
+    after = np.maximum(time - BURST[1], 0.0)
+    ring = 1e-4 * np.exp(-after / 5e-6) * np.sin(2 * np.pi * TONE_HZ * after)
+    out = vcm + np.where(burst, 0.01 * np.sin(2 * np.pi * TONE_HZ * time) + 0.002 * np.sin(2 * np.pi * JAM_HZ * time), ring)
+    return time, out, vcm, 2 * vcm, -2 * vcm / RECORD_OHMS
+
+
+def function_record(columns=8):
+    time, *vectors = function_signals()
+    rows = [column for vector in vectors for column in (time, vector)]
+    return table(*rows[:columns])
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "holds no data"),
+    (function_record(7), "7 columns"),
+    (function_record().replace("e-", "e-x", 1), "not a finite")],
+    ids=["empty", "missing column", "garbled number"])
+def test_function_rejects_bad_results(tmp_path, text, problem):
+    with pytest.raises(MeasureError, match=problem):
+        filterbench.run_function(loaded(tmp_path, {"function.txt": text}), 9)
+
+
+# ----------------------------------------------------------------------------
+# Figures from written records, without ngspice
+# ----------------------------------------------------------------------------
+
+def test_ac_figures_from_records(tmp_path):
+    files = {"ac.txt": good_ac(), "noise.txt": good_noise(), "noise_devices0.txt": good_noise()}
+    found = filterbench.run_ac(loaded(tmp_path, files, NOISE_SUMMARY), 9)
+    standin = Standin("trim_bandpass.spice")
+    midband = standin["k"] * standin["q"]
+    assert found["gain_db"] == pytest.approx(20 * math.log10(midband), abs=0.005)
+    assert found["noise_uvrms"] == pytest.approx(1e-8 * math.sqrt(NOISE[1] - NOISE[0]) / midband * 1e6, rel=1e-3)
+
+
+def test_im3_figures_from_a_record(tmp_path):
+    time, signal = two_tone_record()
+    found = filterbench.run_im3(loaded(tmp_path, {"im3.txt": table(time, signal)}), 9)
+    assert found["tone_low_db"] == pytest.approx(20 * math.log10(0.05 / PEAK), abs=0.01)
+    assert found["tone_high_db"] == pytest.approx(20 * math.log10(0.03 / PEAK), abs=0.01)
+    assert found["im3_dbc"] == pytest.approx(20 * math.log10(3e-4 / 0.05), abs=0.01)
+
+
+def test_function_figures_from_a_record(tmp_path):
+    found = filterbench.run_function(loaded(tmp_path, {"function.txt": function_record()}), 9)
+    time, out, *_ = function_signals()
+    burst = window(time, out, 60e-6, 80e-6)
+    tail = window(time, out, 100e-6, 110e-6)
+    assert found["tone_gain_db"] == pytest.approx(20 * math.log10(0.01 / PEAK), abs=0.02)
+    assert found["jam_gain_db"] == pytest.approx(20 * math.log10(0.002 / PEAK), abs=0.02)
+    assert found["ringdown_db"] == pytest.approx(20 * math.log10(deviation_peak(tail) / deviation_peak(burst)), abs=0.05)
+    assert found["power_mw"] == pytest.approx(VDD ** 2 / RECORD_OHMS * 1e3, rel=1e-6)
+    assert found["vcm_settle_us"] == pytest.approx(0.99 * filterbench.RAMP_SECONDS * 1e6, abs=0.01)
+    assert found["out_dc_v"] == pytest.approx(VDD / 2, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# IM3 measure with unequal tones, without ngspice
+# ----------------------------------------------------------------------------
+
+# Each product is referred to its own nearer tone, so a product over a small
+# tone reads worse than the same product over a large one.
+@pytest.mark.parametrize("levels, worse", [
+    ((0.08, 0.02, 8e-4, 1e-4), "lower"),
+    ((0.02, 0.08, 1e-4, 8e-4), "upper"),
+    ((0.08, 0.02, 4e-4, 2e-4), "upper"),
+    ((0.02, 0.08, 2e-4, 4e-4), "lower")],
+    ids=["lower worse, low tone large", "upper worse, high tone large",
+         "upper worse, low tone large", "lower worse, high tone large"])
+def test_im3_refers_each_product_to_its_nearer_tone(levels, worse):
+    tone1, tone2, lower, upper = levels
+    f1, f2 = IM3_TONES
+    time = np.linspace(0, 20e-6, 10001)
+    signal = sum(level * np.cos(2 * np.pi * freq * time + phase) for level, freq, phase in zip(
+        levels, (f1, f2, 2 * f1 - f2, 2 * f2 - f1), (0.3, 1.1, -0.7, 2.0)))
+    lower_dbc, upper_dbc = 20 * math.log10(lower / tone1), 20 * math.log10(upper / tone2)
+    assert (lower_dbc > upper_dbc) == (worse == "lower")
+    found = measure.im3_dbc(time, signal, f1, f2, 0, 20e-6)
+    assert found == pytest.approx(max(lower_dbc, upper_dbc), abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# ac bench
+# ----------------------------------------------------------------------------
+
+def test_ac_picks_the_nearest_code(ac):
+    assert ac["trim_code"] == Standin("trim_bandpass.spice").code()
+
+
+def test_ac_centre_and_gain(ac):
+    standin = Standin("trim_bandpass.spice")
+    f0, gain_db = standin.passband(int(ac["trim_code"]))
+    assert ac["f0_mhz"] == pytest.approx(f0 / 1e6, rel=2e-4)
+    assert ac["gain_db"] == pytest.approx(gain_db, abs=0.01)
+
+
+def test_ac_noise_referred_to_the_input(ac):
+    expected = Standin("trim_bandpass.spice").noise_uvrms(int(ac["trim_code"]))
+    assert ac["noise_uvrms"] == pytest.approx(expected, rel=2e-3)
+    # only the bench's own source resistor makes noise
+    assert ac["noise_bench_uv"] == pytest.approx(ac["noise_uvrms"], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# im3 bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, worse", [("trim_cubic_lowpass.spice", "lower_dbc"),
+                                         ("trim_cubic_highpass.spice", "upper_dbc")])
+def test_im3_stand_ins_separate_the_products(name, worse):
+    standin = Standin(name)
+    code = standin.code()
+    levels = standin.im3(code)
+    other = "upper_dbc" if worse == "lower_dbc" else "lower_dbc"
+    assert levels[worse] > levels[other] + 1.0
+    assert abs(levels["tone_low_db"] - levels["tone_high_db"]) > 1.0
+    crossed = standin.im3(code, swapped=True)
+    assert abs(max(crossed["lower_dbc"], crossed["upper_dbc"]) - levels[worse]) > 1.0
+
+
+@pytest.mark.parametrize("bench, name", [("im3_lower", "trim_cubic_lowpass.spice"),
+                                         ("im3_upper", "trim_cubic_highpass.spice")],
+                         ids=["lower worse", "upper worse"])
+def test_im3_tone_levels(request, bench, name):
+    found = request.getfixturevalue(bench)
+    standin = Standin(name)
+    assert found["trim_code"] == standin.code()
+    expected = standin.im3(int(found["trim_code"]))
+    assert found["tone_low_db"] == pytest.approx(expected["tone_low_db"], abs=0.02)
+    assert found["tone_high_db"] == pytest.approx(expected["tone_high_db"], abs=0.02)
+
+
+@pytest.mark.parametrize("bench, name", [("im3_lower", "trim_cubic_lowpass.spice"),
+                                         ("im3_upper", "trim_cubic_highpass.spice")],
+                         ids=["lower worse", "upper worse"])
+def test_im3_products(request, bench, name):
+    found = request.getfixturevalue(bench)
+    standin = Standin(name)
+    for code, figure in ((found["trim_code"], "im3_dbc"), (found["neighbour_code"], "im3_neighbour_dbc")):
+        expected = standin.im3(int(code))
+        assert found[figure] == pytest.approx(max(expected["lower_dbc"], expected["upper_dbc"]), abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# function bench
+# ----------------------------------------------------------------------------
+
+# The bench's trapezoidal steps of 10 ns warp the resonance by about 3e-4,
+# which moves the gains by 0.02 to 0.03 dB and the ringdown by 0.05 dB from
+# the exact answers. At 2 ns steps the tone gain agrees within 1e-5 dB.
+def test_function_tone_and_jam_gain(function):
+    standin = Standin("trim_resonator.spice")
+    code = int(function["trim_code"])
+    assert code == standin.code()
+    assert function["tone_gain_db"] == pytest.approx(20 * math.log10(abs(standin.response(TONE_HZ, code))), abs=0.05)
+    assert function["jam_gain_db"] == pytest.approx(20 * math.log10(abs(standin.response(JAM_HZ, code))), abs=0.05)
+
+
+def test_function_ringdown(function):
+    standin = Standin("trim_resonator.spice")
+    time = np.arange(0, 110e-6 + 1e-12, 1e-9)
+    band = standin.burst(int(function["trim_code"]), time)
+    burst = window(time, band, 60e-6, 80e-6)
+    tail = window(time, band, 100e-6, 110e-6)
+    assert function["ringdown_db"] == pytest.approx(20 * math.log10(deviation_peak(tail) / deviation_peak(burst)), abs=0.1)
+    assert function["dc_shift_mv"] == pytest.approx(tail.mean() * 1e3, abs=1e-3)
+
+
+def test_function_supply_power(function):
+    assert function["power_mw"] == pytest.approx(VDD ** 2 / Standin("trim_resonator.spice")["rsupply"] * 1e3, rel=1e-4)
+
+
+def test_function_common_mode(function):
+    # VCM is half the supply, so it follows the supply ramp into its 1 % band
+    assert function["vcm_settle_us"] == pytest.approx(0.99 * filterbench.RAMP_SECONDS * 1e6, abs=0.01)
+    assert function["out_dc_v"] == pytest.approx(VDD / 2, abs=1e-6)
