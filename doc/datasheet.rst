@@ -107,206 +107,206 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - 0.994
      - 1.047
      - 0.9893
-     - 
-     - 
+     -
+     -
      - MHz
-     - transistors
+     - schematic, extracted core
    * - f0_mismatch
      - 0.9 to 1.1
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 1.055
      - 0.967
      - MHz
-     - transistors
+     - schematic, extracted core
    * - f0_stretch
      - 0.95 to 1.05 (stretch)
      - 0.994
      - 1.047
      - 0.9893
-     - 
-     - 
+     -
+     -
      - MHz
-     - transistors
+     - schematic, extracted core
    * - gain
      - -7.5 to -4.5
      - -6.308
      - -6.602
      - -6.039
-     - 
-     - 
+     -
+     -
      - dB
-     - transistors
+     - schematic, extracted core
    * - reject_500k
      - at least 30
      - 41.5
      - 43.26
      - 42.12
-     - 
-     - 
+     -
+     -
      - dB
-     - transistors
+     - schematic, extracted core
    * - reject_2m
      - at least 30
      - 38.01
      - 35.37
      - 38.57
-     - 
-     - 
+     -
+     -
      - dB
-     - transistors
+     - schematic, extracted core
    * - noise
      - at most 150
      - 104.5
      - 84.43
      - 128.7
-     - 
-     - 
+     -
+     -
      - uV
-     - transistors
+     - schematic, extracted core
    * - im3
      - at most -40
      - -50.93
      - -44.41
      - -47.83
-     - 
-     - 
+     -
+     -
      - dBc
-     - transistors
+     - schematic, extracted core
    * - im3_stretch
      - at most -46 (stretch)
      - -50.93
      - -44.41
      - -47.83
-     - 
-     - 
+     -
+     -
      - dBc
-     - transistors
+     - schematic, extracted core
    * - function_tt
      - -7.5 to -4.5
      - -6.311
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - dB
-     - transistors
+     - schematic, extracted core
    * - function
      - -7.5 to -4.5
      - -6.311
      - -6.712
      - -6.062
-     - 
-     - 
+     -
+     -
      - dB
-     - transistors
+     - schematic, extracted core
    * - stability
      - at most -40
      - -59.73
      - -64.22
      - -57.35
-     - 
-     - 
+     -
+     -
      - dB
-     - transistors
+     - schematic, extracted core
    * - power
      - at most 1.2
      - 0.9831
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - mW
-     - transistors
+     - schematic, extracted core
    * - settle
      - at most 20
      - 11.05
      - 14.81
      - 10.62
-     - 
-     - 
+     -
+     -
      - us
-     - transistors
+     - schematic, extracted core
    * - startup
      - at most 1
      - 0.00264
      - 0.003737
      - 5.14e-05
-     - 
-     - 
+     -
+     -
      - %
-     - transistors
+     - schematic, extracted core
    * - model_f0
      - at most 2
      - 0.01194
      - 0.00252
      - 0.02451
-     - 
-     - 
+     -
+     -
      - %
      - model
    * - gain_mismatch
      - -7.5 to -4.5
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - -7.152
      - -6.586
      - dB
-     - transistors
+     - schematic, extracted core
    * - reject_500k_mismatch
      - at least 30
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 40.32
      - 40.17
      - dB
-     - transistors
+     - schematic, extracted core
    * - reject_2m_mismatch
      - at least 30
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 34.92
      - 37.75
      - dB
-     - transistors
+     - schematic, extracted core
    * - ripple_mismatch
      - at most 2
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 1.444
      - 1.757
      - dB
-     - transistors
+     - schematic, extracted core
    * - ripple
      - at most 2
      - 0.8155
      - 0.5983
      - 1.078
-     - 
-     - 
+     -
+     -
      - dB
-     - transistors
+     - schematic, extracted core
    * - im3_neighbour
      - at most -40
      - -53.87
      - -52.55
      - -40.61
-     - 
-     - 
+     -
+     -
      - dBc
-     - transistors
+     - schematic, extracted core
    * - model_gain
      - -7.5 to -4.5
      - -6.269
      - -6.569
      - -5.985
-     - 
-     - 
+     -
+     -
      - dB
      - model
    * - model_ripple
@@ -314,8 +314,8 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - 0.817
      - 0.6116
      - 1.066
-     - 
-     - 
+     -
+     -
      - dB
      - model
 

@@ -71,7 +71,7 @@ The goals below have had no design attempt yet. Their figures are from the runs 
 open list.
 
 * **Ripple over 100 samples at fast.** Sample 95 of 100 has 2.10 dB against 2 dB. The one
-  attempt so far, the stronger terminations of "Passband ripple set by the terminations", took
+  attempt so far, the stronger terminations of "Ripple over mismatch at fast", took
   the worst of 100 fast samples from 2.42 to 2.10 dB.
 * **OTA excess noise.** The OTAs' input noise is 5.3 times 4kT/gm (ota_diso) against the
   budget's 2.5, so L1 and L3 use the budget's 400 uS fallback for gmz.

@@ -3,9 +3,9 @@
 .. Verilog-A model of the filter and its sweeps
 .. ----------------------------------------------------------------------------
 
-===================
+====================
 1. Behavioural model
-===================
+====================
 
 The model, model/tonepass.va, is the ladder written as its nodal equations in Verilog-A and
 compiled with OpenVAF by ``make model`` into build/model/tonepass.osdi. It holds only

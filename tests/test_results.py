@@ -67,11 +67,11 @@ def test_datasheet_table_names_each_row_source(tmp_path):
     text = sheet.read_text()
     assert "old" not in text and "after" in text
     block = text.split("   * - f0", 1)[1].split("   * - ", 1)[0]
-    assert block.split("\n     - ")[1:5] == ["0.9 to 1.1", "1.004", "0.93", ""]
+    assert [cell.strip(" -") for cell in block.split("\n     -")[1:5]] == ["0.9 to 1.1", "1.004", "0.93", ""]
     assert "   * - model_f0\n" in text
     model = text.split("   * - model_f0\n", 1)[1].split("\n\n", 1)[0]
     assert model.rstrip().endswith("- model")
-    assert block.rstrip().endswith("- transistors")
+    assert block.rstrip().endswith("- schematic, extracted core")
 
 
 def test_unknown_document_kind_fails(tmp_path):

@@ -412,7 +412,7 @@ def model_card(found, name="tonepass"):
     return "\n".join([f".model {name} tonepass_model", *values])
 
 
-def model_deck(found, analysis, vectors, data, source="vemf emf vcm dc 0 ac 1", osdi=OSDI):
+def model_deck(found, analysis, vectors, data, source="vemf emf vcm dc 0 ac 1"):
     return "\n".join([
         "* tonepass model",
         model_card(found),
@@ -421,7 +421,7 @@ def model_deck(found, analysis, vectors, data, source="vemf emf vcm dc 0 ac 1", 
         f"cload    out 0 {LOAD_FARADS:g}",
         "nfilter  in out vcm tonepass",
         ".control",
-        f"pre_osdi {osdi}",
+        f"pre_osdi {OSDI}",
         "set num_threads=1",
         analysis,
         f"wrdata {data} {vectors}",

@@ -79,9 +79,10 @@ def table(found, rows, run, netlist):
     return "\n".join([f"Figures from `{run}`, {netlist}; an empty cell was not run or not measured.", "", *lines])
 
 
-# The model bench's rows are the Verilog-A model's, every other row the transistors'.
+# The model bench's rows are the Verilog-A model's, every other row the
+# transistors', with the drawn core extracted.
 def source(name):
-    return "model" if name.startswith("model") else "transistors"
+    return "model" if name.startswith("model") else "schematic, extracted core"
 
 
 def table_rst(found, rows, run, netlist):
@@ -92,7 +93,7 @@ def table_rst(found, rows, run, netlist):
              "   * - " + "\n     - ".join(header)]
     for name, row in rows.items():
         entries = [name, bound_text(row), *cells(found, name), row.get("unit", ""), source(name)]
-        lines.append("   * - " + "\n     - ".join(entries))
+        lines.append("   * - " + "\n     - ".join(entries).replace("- \n", "-\n"))
     return "\n".join(lines)
 
 
