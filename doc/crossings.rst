@@ -50,16 +50,18 @@ the 1 % of the f0 budget in Tonepass architecture, section 4, this supply sensit
 the open list with this case. The previous run of the crossings had met the f0 row there only
 because the code then chosen lay 1.56 % below the target.
 
-=====================  ======  ==========  ========  ======  ===========  ========  =====
+=====================  ======  ==========  ========  ======  ===========  =========  =====
 Corner                 Code    f0 (MHz)    Gain dB   Ripple  Rej 0.5 MHz  Rej 2 MHz  Noise
-=====================  ======  ==========  ========  ======  ===========  ========  =====
-ss_cold_high_supply    13      1.114       -6.42     0.63    45.8         32.5      84.6
-ff_hot_low_supply      2       0.949       -6.21     1.01    39.5         40.2      128.3
-ss_cold_passives_low   3       0.983       -6.28     1.25    41.1         38.3      92.9
-ff_hot_passives_high   11      0.954       -6.52     1.05    39.1         39.8      118.9
-=====================  ======  ==========  ========  ======  ===========  ========  =====
+=====================  ======  ==========  ========  ======  ===========  =========  =====
+ss_cold_high_supply    13      1.114       -6.42     0.63    45.8         32.5       84.6
+ff_hot_low_supply      2       0.949       -6.21     1.01    39.5         40.2       128.3
+ss_cold_passives_low   3       0.983       -6.28     1.25    41.1         38.3       92.9
+ff_hot_passives_high   11      0.954       -6.52     1.05    39.1         39.8       118.9
+=====================  ======  ==========  ========  ======  ===========  =========  =====
 
-Ripple, rejection and gain are in dB and noise in uVrms. The start-up bench settled within
+Ripple, rejection and gain are in dB and noise in uVrms. The model's sweep over temperature
+and supply (Behavioural model, section 3) gives 1.114 MHz at ss, -40 C and 1.98 V and
+0.948 MHz at ff, 105 C and 1.62 V, the first two corners above with their passives. The start-up bench settled within
 13.2 us at every code, with a start error of 0.0036 % or less. The gm figures over supply are
 from the ota_diso, ota_sido, inductor and ind_float benches at slow with
 ``--at vdd=1.62,1.98``, and the tree currents from the bias_trim bench at slow and at
@@ -72,14 +74,14 @@ Every block kept working at the four crossings. The figures that bear on the rev
 findings are listed below. Loss is 100/Q at 1 MHz, with the OTAs fed their typical trim
 currents.
 
-=====================  ==============  ==============  ===================  ==================
+=====================  ==============  ===============  ==================  ==================
 Corner                 ind_float loss  ind_ground loss  Pair B VDS, diso    Pair B VDS, sido
-=====================  ==============  ==============  ===================  ==================
-ss_cold_high_supply    +0.280 %        +0.210 %        146 to 162 mV        158 mV
-ff_hot_low_supply      -0.104 %        -0.128 %        174 to 190 mV        191 mV
-ss_cold_passives_low   +0.130 %        +0.326 %        131 to 145 mV        143 mV
-ff_hot_passives_high   -0.082 %        -0.256 %        190 to 214 mV        205 mV
-=====================  ==============  ==============  ===================  ==================
+=====================  ==============  ===============  ==================  ==================
+ss_cold_high_supply    +0.280 %        +0.210 %         146 to 162 mV        158 mV
+ff_hot_low_supply      -0.104 %        -0.128 %         174 to 190 mV        191 mV
+ss_cold_passives_low   +0.130 %        +0.326 %         131 to 145 mV        143 mV
+ff_hot_passives_high   -0.082 %        -0.256 %         190 to 214 mV        205 mV
+=====================  ==============  ===============  ==================  ==================
 
 Both inductors stay within 0.67 % of either sign. The OTAs' IM3 at their in-filter swings lies
 between -57.8 and -82.1 dBc. The bias tree's outputs keep their ratios within 0.13 %, and

@@ -43,7 +43,7 @@ The top cell ``tonepass`` (spice/tonepass.spice) has the ports below.
      - tone, DC at VCM, from a 10 kOhm source; drives a gate only
    * - OUT
      - output
-     - band-pass output, 0.405 V DC at tt (buffer bench), drives 2 pF
+     - band-pass output, 0.405 V DC at tt (buffer bench on its schematic), drives 2 pF
    * - VCM
      - output
      - 0.55 VDD from a res_high_po divider with 50 pF, the reference for the source's DC level
@@ -578,9 +578,9 @@ copies of the project, each of which must make a row fail: Gin biased from Gl's 
 (the model's gain row), the buffer's tree output entered with ten times its copies (the
 supply power row) and the crossed gate in the drawn core (LVS).
 
-Every row of the specification is met. The project's own goals that are still missed are
-listed, with their best figures and attempts, in signoff/pending and in "Goals still missed":
-the IM3 stretch of -46 dBc at slow (-44.4 dBc), the noise goal of 125 uV at fast (128.7 uV), the
+Every binding row of the specification is met. The IM3 stretch row and the project's own
+goals that are still missed are listed, with their best figures and attempts, in
+signoff/pending and in "Goals still missed": the IM3 stretch of -46 dBc at slow (-44.4 dBc), the noise goal of 125 uV at fast (128.7 uV), the
 ripple of one fast sample in 100 (2.10 dB against 2 dB), the OTAs' excess noise, the trim step
 (4.90 % at slow against about 4 %), and the supply sensitivity, which moves f0 to 1.114 MHz at
 ss, -40 C and 1.98 V, outside the f0 row at that crossed corner (transistors and model agree).

@@ -7,8 +7,9 @@
 1. Goals still missed
 =====================
 
-Every row of the specification is met at every corner. The goals below are the project's own,
-tighter than the specification or taken from the review, and each is listed in
+Every binding row of the specification is met at every corner. The goals below are the IM3
+stretch row, which gates nothing and is missed at slow, and the project's own goals, tighter
+than the specification or taken from the review, and each is listed in
 ``signoff/pending`` with its best figure. Each attempt below names the run that judged it. All
 runs are on the schematic netlists with the drawn floating inductor ind_float extracted, with
 no mismatch unless a sample count is given.
@@ -87,6 +88,6 @@ open list.
 The buffer's bias diode was one 4/1 unit against a 27-unit sink, outside the rule that a
 mirror's diode is at least four units with a ratio of eight or less. It is now four units
 against 32, with the tree's buffer output raised from 10 to 34 copies, and the buffer carries
-33.1, 30.4 and 35.1 uA at tt, slow and fast from the tree's code 8 and tt current (buffer
-bench). The sink's gate filter is unchanged, its pole at 74, 62 and 90 kHz. The sign-off
+33.1, 30.4 and 35.1 uA at tt, slow and fast from the tree's code 8 and tt current
+(``signoff sim signoff/tonepass.toml buffer --corner tt,slow,fast``, schematic). The sink's gate filter is unchanged, its pole at 74, 62 and 90 kHz. The sign-off
 figures with this buffer are in the datasheet.

@@ -106,7 +106,8 @@ so the sweeps below carry the passband and the rejections as well as f0. The row
 and model_ripple, the project's own, hold the model's gain and ripple to the same limits as
 the transistors'. A slip in the circuit reaches them, since the model is measured from the
 circuit: the planted fault that biases Gin from Gl's tree output takes the model's gain to
-about -11.4 dB, and the model_gain row catches it.
+-11.2 to -11.8 dB at the three corners in the fault run of the sign-off, and the model_gain
+row catches it.
 
 3. Passband and rejection over temperature and supply
 =====================================================

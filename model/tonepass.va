@@ -17,6 +17,9 @@
 
 `include "disciplines.vams"
 
+// The defaults are the plan's stage values; the model bench sets every
+// parameter from the transistors at its corner and code.
+
 module tonepass_model(in, out, vcm);
     inout in, out, vcm;
     electrical in, out, vcm;

@@ -23,8 +23,10 @@ xrs2   z   zc   vss  sky130_fd_pr__res_high_po_5p73  L=1 mult=1 m=1
 xrs3   z   zc   vss  sky130_fd_pr__res_high_po_5p73  L=1 mult=1 m=1
 
 * CL2, 11 units of 29.1 um. With Magic's fringe and straps (0.90 pF on the
-* top plates) the extracted cell holds 19.8 pF and L = 4.05 mH at tt, the
-* design value. This schematic lacks that fringe, so it reads 3.86 mH.
+* top plates) the extracted cell holds 19.8 pF. In the filter at code 8 and
+* tt the model bench reads L = cz/(gx gz) = 4.08 mH, against the design's
+* 4.05 mH, and the ind_float bench at the tree's code-8 currents 4.16 mH.
+* This schematic lacks that fringe, so it reads about 5 % less.
 xcl1   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
 xcl2   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1
 xcl3   zc  vss       sky130_fd_pr__cap_mim_m3_1      W=29.1 L=29.1 MF=1 m=1

@@ -15,10 +15,12 @@ from . import measure
 from .measure import MeasureError
 from .ngspice import Session
 
-# The trim aims below 1 MHz because f0 drifts from its 27 C value by +7.0 % at the
-# slow corner (-40 C) and -3.4 % at the fast corner (105 C) in the schematic ac runs,
-# more than the +2.9 % and -4.5 % that the resistor alone would give; 0.982 MHz
-# centres that measured drift.
+ROOT = Path(__file__).resolve().parent.parent
+
+# The trim aims below 1 MHz because f0 rises from its value at 27 C and 1.8 V
+# towards the slow corner. The target was set from the first schematic's drift
+# of +7.0 % at slow and -3.4 % at fast; the present design drifts +4.6 % at
+# slow (code 13) and +0.3 % at fast (code 2) in the sign-off run.
 TARGET_HZ = 0.982e6
 TRIM_VOLTS = 1.8
 TRIM_TEMP = 27.0
@@ -331,28 +333,39 @@ def signoff_environment():
     return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
 
+def run_under_signoff(name, work, bench="ac"):
+    """Load the filter deck of a bench and print what work(filter_, header, netlist, vdd) returns.
+
+    The exit code is 2 outside signoff and 1 when a simulation or a measurement fails.
+    """
+    try:
+        folder, header, netlist, vdd, temp = signoff_environment()
+    except (KeyError, ValueError) as error:
+        print(f"error: {name} runs under signoff, which sets {error}", file=sys.stderr)
+        return 2
+    path = folder / f"{name}.sp"
+    path.write_text(deck(bench, header, netlist, ROOT))
+    try:
+        with Session(path, folder / f"{name}.log") as session:
+            lines = work(Trimmed(session, folder, vdd, temp, ramped=bench == "function"), header, netlist, vdd)
+    except MeasureError as error:
+        print(f"error: {name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv):
     modes = [*BENCHES, "span"]
     if len(argv) != 2 or argv[1] not in modes:
         print(f"usage: python3 -m tonepass.filterbench {'|'.join(modes)}", file=sys.stderr)
         return 2
     bench = argv[1]
-    try:
-        folder, header, netlist, vdd, temp = signoff_environment()
-    except (KeyError, ValueError) as error:
-        print(f"error: the bench runs under signoff, which sets {error}", file=sys.stderr)
-        return 2
-    path = folder / f"{bench}.sp"
-    path.write_text(deck(bench, header, netlist, Path.cwd()))
-    try:
-        with Session(path, folder / f"{bench}.log") as session:
-            filter_ = Trimmed(session, folder, vdd, temp, ramped=bench == "function")
-            lines = span_bench(filter_) if bench == "span" else trimmed_bench(filter_, bench)
-    except MeasureError as error:
-        print(f"error: {bench} bench: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+
+    def work(filter_, header, netlist, vdd):
+        return span_bench(filter_) if bench == "span" else trimmed_bench(filter_, bench)
+
+    return run_under_signoff(bench, work, bench)
 
 
 if __name__ == "__main__":

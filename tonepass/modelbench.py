@@ -486,22 +486,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m tonepass.modelbench", file=sys.stderr)
         return 2
-    try:
-        folder, header, netlist, vdd, temp = filterbench.signoff_environment()
-    except (KeyError, ValueError) as error:
-        print(f"error: the bench runs under signoff, which sets {error}", file=sys.stderr)
-        return 2
-    path = folder / "model.sp"
-    path.write_text(filterbench.deck("ac", header, netlist, ROOT))
-    try:
-        with Session(path, folder / "model.log") as session:
-            filter_ = filterbench.Trimmed(session, folder, vdd, temp)
-            lines = agreement(filter_, header, netlist, vdd)
-    except MeasureError as error:
-        print(f"error: model bench: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return filterbench.run_under_signoff("model", agreement)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ from pathlib import Path
 
 from . import filterbench, measure, modelbench
 from .measure import MeasureError
-from .ngspice import Session
 
 ROOT = modelbench.ROOT
 
@@ -90,29 +89,25 @@ def im3_bench(filter_, header, netlist, vdd):
 
 
 def main(argv):
-    modes = ("codes", "pvt", "im3")
-    if len(argv) != 2 or argv[1] not in modes:
-        print(f"usage: python3 -m tonepass.modelsweep {'|'.join(modes)}", file=sys.stderr)
+    modes = {"pvt": pvt_bench, "im3": im3_bench}
+    if len(argv) != 2 or argv[1] not in [*modes, "codes"]:
+        print(f"usage: python3 -m tonepass.modelsweep codes|{'|'.join(modes)}", file=sys.stderr)
         return 2
+    if argv[1] in modes:
+        return filterbench.run_under_signoff(f"model_{argv[1]}", modes[argv[1]])
+
+    # the code sweep searches nothing, so it needs no filter deck
     try:
         folder, header, netlist, vdd, temp = filterbench.signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"error: the sweep runs under signoff, which sets {error}", file=sys.stderr)
         return 2
     try:
-        if argv[1] == "codes":
-            if abs(temp - filterbench.TRIM_TEMP) > 0.01 or abs(vdd - filterbench.TRIM_VOLTS) > 1e-6:
-                raise MeasureError(f"the code sweep runs at 27 C and 1.8 V, not {temp:g} C and {vdd:g} V")
-            lines = codes_bench(header, netlist, vdd, folder)
-        else:
-            path = folder / f"{argv[1]}.sp"
-            path.write_text(filterbench.deck("ac", header, netlist, ROOT))
-            with Session(path, folder / f"{argv[1]}.log") as session:
-                filter_ = filterbench.Trimmed(session, folder, vdd, temp)
-                bench = pvt_bench if argv[1] == "pvt" else im3_bench
-                lines = bench(filter_, header, netlist, vdd)
+        if abs(temp - filterbench.TRIM_TEMP) > 0.01 or abs(vdd - filterbench.TRIM_VOLTS) > 1e-6:
+            raise MeasureError(f"the code sweep runs at 27 C and 1.8 V, not {temp:g} C and {vdd:g} V")
+        lines = codes_bench(header, netlist, vdd, folder)
     except MeasureError as error:
-        print(f"error: model {argv[1]} sweep: {error}", file=sys.stderr)
+        print(f"error: model codes sweep: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

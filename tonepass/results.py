@@ -113,7 +113,11 @@ def main(argv):
         print(f"error: {readme} is neither Markdown nor reStructuredText", file=sys.stderr)
         return 1
     begin, end = MARKERS[suffix]
-    text = Path(readme).read_text()
+    try:
+        text = Path(readme).read_text()
+    except OSError as error:
+        print(f"error: cannot read {readme}: {error}", file=sys.stderr)
+        return 1
     if begin not in text or end not in text:
         print(f"error: {readme} has no results markers", file=sys.stderr)
         return 1

@@ -3,9 +3,9 @@
 .. Small bias diodes detune the floating inductor
 .. ----------------------------------------------------------------------------
 
-=============================================
+==============================================
 Small bias diodes detune the floating inductor
-=============================================
+==============================================
 
 **Case.** In the 20-sample ac runs of the sign-off run before this repair, samples 12 and 13
 at slow and at fast had 3 to 5 dB of in-band ripple. At slow, sample 12 trimmed to code 7 gave

@@ -3,9 +3,9 @@
 .. Repeated unit instances made the filter too slow to parse
 .. ----------------------------------------------------------------------------
 
-========================================================
+=========================================================
 Repeated unit instances made the filter too slow to parse
-========================================================
+=========================================================
 
 **Case.** With every unit of the re-entered OTAs and of the bias tree written as its own
 instance, the filter held about 4400 transistor instances. One trimmed ac run at tt took more

@@ -148,4 +148,5 @@ The targets below run from the project root.
 
 The list `signoff/pending`, which CI prints, holds the project's own design goals that are
 still missed, each with its best figure and its attempts (doc/goals.rst). Every row, part and
-fault of the specification is built, and every row is met.
+fault of the specification is built, and every binding row is met. The IM3 stretch row, which
+gates nothing, is missed at slow and stands on that list.
