@@ -13,7 +13,7 @@ LEAVES   := ota_diso ota_sido bias_core bias_trim vcm_ref buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
 
-.PHONY: all netlist sim test pytest signoff sizing results im3-long clean
+.PHONY: all netlist extracted sim test pytest signoff sizing results timetable im3-long clean
 
 all: netlist
 
@@ -34,8 +34,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # Main job and sign-off
 # ----------------------------------------------------------------------------
 
-sim: netlist
-	$(SIM) ac im3 function startup --corner tt
+# The nominal run of each bench at tt, one after the other, with no mismatch
+# samples; each takes one to five minutes.
+QUICK := startup ac drift im3 blocker function
+
+sim: netlist extracted
+	@for bench in $(QUICK); do \
+	    echo "make sim: $$bench at tt, nominal run"; \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 -j $(JOBS) --out build/sim/$$bench || exit 1; \
+	done
 
 sizing:
 	$(PYTHON) -m tonepass.ladder
@@ -46,6 +53,18 @@ results:
 	        signoff/tonepass.limits.toml signoff/tonepass.toml || exit 1; \
 	done
 
+# Magic's extraction of each drawn inductor, with its parallel units merged
+EXTRACTED := build/extracted/ind_float.merged.spice build/extracted/ind_ground.merged.spice
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml tonepass/extracted.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m tonepass.extracted build/extracted/$*.spice $@
+
+timetable:
+	$(PYTHON) -m tonepass.timetable build/signoff/tonepass doc/bench_time.rst
+
 # twice the settling of im3; it must agree with im3 within 1 dB
 im3-long: netlist
 	$(SIM) im3 im3_long --corner tt
@@ -55,7 +74,7 @@ test: pytest signoff
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist extracted
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \

@@ -31,7 +31,7 @@ rtrim3 drive3 trim3 10k
 
 xcore iout vdd 0 bias_core
 viref iout iin 0
-xtrim iin trim3 trim2 trim1 trim0 ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x
+xtrim iin trim3 trim2 trim1 trim0 ib_vcm ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x
 + ib_l3z ib_l3x ib_buf vdd 0 bias_trim
 
 * ----------------------------------------------------------------------------
@@ -57,8 +57,8 @@ vs_buf ib_buf b_buf {lift}
 * all the DC load that an ibias pin presents.
 .param units=6 dw=2.5 dl=2 xw=0.75 xl=2
 
-* terminations
-xdgin b_gin b_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
+* terminations, Gin as two ota_diso
+xdgin b_gin b_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={2*units*dw} L={dl} nf={2*units}
 xdgs  b_gs  b_gs  0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
 xdgl  b_gl  b_gl  0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
 
@@ -84,6 +84,10 @@ xdl3x b_l3x b_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*units*xw} L={xl} nf={6*un
 
 * output buffer
 xbuf  vcm out b_buf vdda 0 buffer
+
+* VCM replica, four 0.75/1 units of nfet_01v8
+vs_vcm ib_vcm b_vcm 0
+xdvcm  b_vcm b_vcm 0 0 sky130_fd_pr__nfet_01v8 W=3 L=1 nf=4
 
 .nodeset v(xcore.ngate)=0.5 v(xcore.pgate)={vdd-0.7}
 
@@ -111,7 +115,7 @@ foreach c 8 15
   alterparam code=$c
   reset
   op
-  let tree = i(vs_gin) + i(vs_gs) + i(vs_gl) + i(vs_l1z) + i(vs_l1x) + i(vs_l2z) + i(vs_l2x) + i(vs_l3z) + i(vs_l3x) + i(vs_buf)
+  let tree = i(vs_gin) + i(vs_gs) + i(vs_gl) + i(vs_l1z) + i(vs_l1x) + i(vs_l2z) + i(vs_l2x) + i(vs_l3z) + i(vs_l3x) + i(vs_buf) + i(vs_vcm)
   let value = (-i(vdd) - tree)*1e6
   echo "bias_supply_ua_$c = $&value"
   let value = tree*1e6
@@ -129,7 +133,7 @@ end
 alterparam code=8
 reset
 op
-let const.unit[0] = i(vs_gin)/24
+let const.unit[0] = i(vs_gin)/48
 let const.unit[1] = i(vs_gs)/21
 let const.unit[2] = i(vs_gl)/15
 let const.unit[3] = i(vs_l1z)/59

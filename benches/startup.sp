@@ -1,7 +1,7 @@
-startup bias start-up from a supply ramp at every trim code
+startup bias and VCM start-up from a supply ramp at every trim code
 * ----------------------------------------------------------------------------
 * startup.sp
-* Bias start-up and settling from supply ramps
+* Bias and VCM start-up and settling from supply ramps
 * ----------------------------------------------------------------------------
 
 .param code=8 ramp=10u
@@ -29,7 +29,7 @@ rtrim3 drive3 trim3 10k
 * ----------------------------------------------------------------------------
 
 xcore iout vdd 0 bias_core
-xtrim iout trim3 trim2 trim1 trim0 ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x
+xtrim iout trim3 trim2 trim1 trim0 ib_vcm ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x
 + ib_l3z ib_l3x ib_buf vdd 0 bias_trim
 
 * ----------------------------------------------------------------------------
@@ -45,9 +45,9 @@ vsense ib_l1z load_l1z 0
 xdl1z load_l1z load_l1z 0 0 sky130_fd_pr__nfet_01v8_lvt W={4*units*dw} L={dl} nf={4*units}
 xcl1z 0 load_l1z 0 0 sky130_fd_pr__nfet_01v8_lvt W={4*gates*dw} L={dl} nf={4*gates}
 
-* terminations
-xdgin ib_gin ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
-xcgin 0 ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={gates*dw} L={dl} nf={gates}
+* terminations, Gin as two ota_diso
+xdgin ib_gin ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={2*units*dw} L={dl} nf={2*units}
+xcgin 0 ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W={2*gates*dw} L={dl} nf={2*gates}
 xdgs  ib_gs ib_gs 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
 xcgs  0 ib_gs 0 0 sky130_fd_pr__nfet_01v8_lvt W={gates*dw} L={dl} nf={gates}
 xdgl  ib_gl ib_gl 0 0 sky130_fd_pr__nfet_01v8_lvt W={units*dw} L={dl} nf={units}
@@ -65,22 +65,27 @@ xcl3z 0 ib_l3z 0 0 sky130_fd_pr__nfet_01v8_lvt W={4*gates*dw} L={dl} nf={4*gates
 xdl3x ib_l3x ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*units*xw} L={xl} nf={6*units}
 xcl3x 0 ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*gates*xw} L={xl} nf={6*gates}
 
-* output buffer, input at VCM
+* VCM reference on its tree output, and the buffer with its input at VCM
+xvcm  vcm ib_vcm vdd 0 vcm_ref
 xbuf  vcm out ib_buf vdd 0 buffer
-vcm   vcm 0 dc {0.55*vdd} pwl(0 0 {ramp} {0.55*vdd})
 
 .nodeset v(xcore.ngate)=0.5 v(xcore.pgate)={vdd-0.7}
 
 .control
 set num_threads=1
 option noinit
-save vsense#branch
+save vsense#branch vcm
 setplot const
 let settle = vector(16)
 let error = vector(16)
 let reference = vector(16)
 let fast_end = vector(16)
 let slow_end = vector(16)
+let vcm_settle = vector(16)
+let vcm_error = vector(16)
+let vcm_reference = vector(16)
+let vcm_fast_end = vector(16)
+let vcm_slow_end = vector(16)
 
 * ----------------------------------------------------------------------------
 * Every code
@@ -92,6 +97,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   op
   let const.reference[$c] = i(vsense)
+  let const.vcm_reference[$c] = v(vcm)
 
   * 10 us ramp, settling judged against the value 50 us after the ramp
   tran 20n 60u
@@ -100,21 +106,34 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let band = abs(i(vsense)/final - 1)
   meas tran settle_s_$c when band=0.01 cross=last
   let const.settle[$c] = settle_s_$c*1e6
+  let final = v(vcm)[length(v(vcm))-1]
+  let const.vcm_fast_end[$c] = final
+  let band = abs(v(vcm)/final - 1)
+  meas tran vcm_settle_s_$c when band=0.01 cross=last
+  let const.vcm_settle[$c] = vcm_settle_s_$c*1e6
 
   * 1 ms ramp
   alterparam ramp=1m
   reset
   tran 1u 1.1m
   let const.slow_end[$c] = i(vsense)[length(i(vsense))-1]
+  let const.vcm_slow_end[$c] = v(vcm)[length(v(vcm))-1]
 
   setplot const
   let fast_error = abs(fast_end[$c]/reference[$c] - 1)*100
   let slow_error = abs(slow_end[$c]/reference[$c] - 1)*100
   let const.error[$c] = (fast_error + slow_error + abs(fast_error - slow_error))/2
+  let fast_error = abs(vcm_fast_end[$c]/vcm_reference[$c] - 1)*100
+  let slow_error = abs(vcm_slow_end[$c]/vcm_reference[$c] - 1)*100
+  let const.vcm_error[$c] = (fast_error + slow_error + abs(fast_error - slow_error))/2
   let value = settle[$c]
   echo "settle_us_$c = $&value"
+  let value = vcm_settle[$c]
+  echo "vcm_settle_us_$c = $&value"
   let value = error[$c]
   echo "start_error_pct_$c = $&value"
+  let value = vcm_error[$c]
+  echo "vcm_start_error_pct_$c = $&value"
   let value = reference[$c]*1e6
   echo "ib_l1z_op_ua_$c = $&value"
   destroy all
@@ -124,11 +143,21 @@ end
 * Worst over the codes
 * ----------------------------------------------------------------------------
 
+* VCM is part of the bias, so the rows take the later and larger of the two
 setplot const
-let settle_us = vecmax(settle)
-let start_error_pct = vecmax(error)
+let bias_settle_us = vecmax(settle)
+let vcm_settle_us = vecmax(vcm_settle)
+let bias_start_error_pct = vecmax(error)
+let vcm_start_error_pct = vecmax(vcm_error)
+let settle_us = (bias_settle_us + vcm_settle_us + abs(bias_settle_us - vcm_settle_us))/2
+let start_error_pct = (bias_start_error_pct + vcm_start_error_pct + abs(bias_start_error_pct - vcm_start_error_pct))/2
+echo "bias_settle_us = $&bias_settle_us"
+echo "vcm_settle_us = $&vcm_settle_us"
+echo "bias_start_error_pct = $&bias_start_error_pct"
+echo "vcm_start_error_pct = $&vcm_start_error_pct"
 echo "settle_us = $&settle_us"
 echo "start_error_pct = $&start_error_pct"
+rusage
 .endc
 
 .end

@@ -19,9 +19,15 @@ both ends, so the signal path holds no resistor. A constant-gm beta multiplier o
 biases every transconductor, so the centre frequency follows 1/(R C), and a 4-bit geometric
 trim, chosen once at 27 C, removes the process spread. A source follower drives the output.
 
-The floating inductor (L2, cell ind_float) is drawn in Magic with common-centroid input pairs
-and is simulated extracted in the filter. Every other block is simulated on its transistor
-schematic with estimated wire loads.
+IN is AC-coupled through a capacitive half divider to two input transconductors, so the
+source's DC level may lie anywhere within 0.3 V of VCM and a large blocker stays within their
+linear range. VCM is the gate voltage of a replica of the OTAs' input pair fed from the bias
+tree, referred to VSS, and the bias carries a share of current that rises with temperature and
+a small supply correction, so f0 at a fixed code holds over the supply and temperature range.
+
+The three inductors (L2, cell ind_float, and L1 and L3, cell ind_ground) are drawn in Magic
+with common-centroid input pairs and are simulated extracted in the filter. Every other block
+is simulated on its transistor schematic with estimated wire loads.
 
 2. Ports
 ========
@@ -40,13 +46,15 @@ The top cell ``tonepass`` (spice/tonepass.spice) has the ports below.
      - 1.62 to 1.98 V
    * - IN
      - input
-     - tone, DC at VCM, from a 10 kOhm source; drives a gate only
+     - tone from a 10 kOhm source, AC-coupled by 2 pF; its DC level anywhere from VCM - 0.3 V
+       to VCM + 0.3 V
    * - OUT
      - output
      - band-pass output, 0.405 V DC at tt (buffer bench on its schematic), drives 2 pF
    * - VCM
      - output
-     - 0.55 VDD from a res_high_po divider with 50 pF, the reference for the source's DC level
+     - the filter's reference, 0.71 to 0.85 V from VSS over the corners (vcm_ref bench and
+       the inductor bias table), filtered by about 120 kOhm and 50 pF; drives gates only
    * - TRIM3 to TRIM0
      - input
      - static trim code, CMOS levels; the code is chosen at 27 C and 1.8 V, section 5
@@ -54,7 +62,7 @@ The top cell ``tonepass`` (spice/tonepass.spice) has the ports below.
 3. Operating conditions
 =======================
 
-Every figure of this datasheet is taken under the conditions below, at the three corners
+Every figure of this datasheet is taken under the conditions below, at the five corners
 of the sign-off, after trim.
 
 .. list-table::
@@ -68,15 +76,16 @@ of the sign-off, after trim.
    * - Temperature
      - -40 to 105 C
    * - Source
-     - 10 kOhm, tone at VCM
+     - 10 kOhm, DC level at VCM (the input rows also at VCM - 0.3 V and VCM + 0.3 V)
    * - Load
      - 2 pF at OUT
    * - Corners
      - tt: tt, 1.8 V, 27 C. slow: ss, 1.62 V, -40 C, resistors and MIM high. fast: ff,
-       1.98 V, 105 C, resistors and MIM low
+       1.98 V, 105 C, resistors and MIM low. ss_cold_high_supply: ss, 1.98 V, -40 C,
+       resistors and MIM high. ss_hot_low_supply: ss, 1.62 V, 105 C, resistors and MIM high
    * - Trim
      - code chosen at 27 C and 1.8 V on each corner's process and passives, aimed at
-       0.982 MHz
+       1.000 MHz
 
 4. Electrical characteristics
 =============================
@@ -87,7 +96,7 @@ of 20 fixed-seed samples, each trimmed on its own.
 
 .. results begin
 
-Figures from ``signoff run signoff/tonepass.toml``, with ind_float extracted (capacitance only) and every other block on its schematic. The model rows are the Verilog-A model's, with its
+Figures from ``signoff run signoff/tonepass.toml``, with the inductors ind_float and ind_ground extracted (capacitance only, parallel units merged) in the filter and every other block on its schematic. The model rows are the Verilog-A model's, with its
 parameters measured on the same netlists. An empty cell was not run or not measured.
 
 .. list-table::
@@ -98,150 +107,184 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - tt
      - slow
      - fast
+     - ss_cold_high_supply
+     - ss_hot_low_supply
      - slow mismatch
      - fast mismatch
      - Unit
      - Source
    * - f0
      - 0.9 to 1.1
-     - 0.994
-     - 1.047
-     - 0.9893
+     - 0.9809
+     - 1.015
+     - 1.032
+     - 1.02
+     - 0.9661
      -
      -
      - MHz
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - f0_mismatch
      - 0.9 to 1.1
      -
      -
      -
-     - 1.055
-     - 0.967
+     -
+     -
+     - 1.054
+     - 1.053
      - MHz
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - f0_stretch
      - 0.95 to 1.05 (stretch)
-     - 0.994
-     - 1.047
-     - 0.9893
+     - 0.9809
+     - 1.015
+     - 1.032
+     - 1.02
+     - 0.9661
      -
      -
      - MHz
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - gain
      - -7.5 to -4.5
-     - -6.308
+     - -6.556
      - -6.602
-     - -6.039
+     - -6.579
+     - -6.452
+     - -7.601
      -
      -
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - reject_500k
      - at least 30
-     - 41.5
-     - 43.26
-     - 42.12
+     - 35.71
+     - 36.74
+     - 36.02
+     - 36.76
+     - 35.65
      -
      -
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - reject_2m
      - at least 30
-     - 38.01
-     - 35.37
-     - 38.57
+     - 38.71
+     - 37
+     - 36.55
+     - 36.86
+     - 38.51
      -
      -
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - noise
      - at most 150
-     - 104.5
-     - 84.43
-     - 128.7
+     - 105.8
+     - 84.71
+     - 132
+     - 84.6
+     - 127.5
      -
      -
      - uV
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - im3
      - at most -40
-     - -50.93
-     - -44.41
-     - -47.83
+     - -47.12
+     - -50.12
+     - -45.94
+     - -53.03
+     - -34.17
      -
      -
      - dBc
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - im3_stretch
      - at most -46 (stretch)
-     - -50.93
-     - -44.41
-     - -47.83
+     - -47.12
+     - -50.12
+     - -45.94
+     - -53.03
+     - -34.17
      -
      -
      - dBc
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - function_tt
      - -7.5 to -4.5
-     - -6.311
+     - -7.123
+     -
+     -
      -
      -
      -
      -
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - function
      - -7.5 to -4.5
-     - -6.311
-     - -6.712
-     - -6.062
+     - -7.123
+     - -7.057
+     - -7.146
+     - -6.887
+     - -8.005
      -
      -
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - stability
      - at most -40
-     - -59.73
-     - -64.22
-     - -57.35
+     - -58.52
+     - -58.14
+     - -55.9
+     - -57.89
+     - -53.18
      -
      -
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - power
      - at most 1.2
-     - 0.9831
+     - 1.104
+     -
+     -
      -
      -
      -
      -
      - mW
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - settle
      - at most 20
-     - 11.05
-     - 14.81
-     - 10.62
+     - 12.25
+     - 16.09
+     - 12.03
+     - 14.76
+     - 13.35
      -
      -
      - us
-     - schematic, extracted core
+     - schematic, bias blocks and their loads
    * - startup
      - at most 1
-     - 0.00264
-     - 0.003737
-     - 5.14e-05
+     - 0.008593
+     - 0.01037
+     - 0.0009365
+     - 0.01009
+     - 0.003507
      -
      -
      - %
-     - schematic, extracted core
+     - schematic, bias blocks and their loads
    * - model_f0
      - at most 2
-     - 0.01194
-     - 0.00252
-     - 0.02451
+     - 0.003128
+     - 0.0342
+     - 0.01656
+     - 0.001526
+     - 0.09926
      -
      -
      - %
@@ -251,69 +294,184 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      -
      -
      -
-     - -7.152
-     - -6.586
+     -
+     -
+     - -7.088
+     - -6.985
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - reject_500k_mismatch
      - at least 30
      -
      -
      -
-     - 40.32
-     - 40.17
+     -
+     -
+     - 35.64
+     - 35.52
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - reject_2m_mismatch
      - at least 30
      -
      -
      -
-     - 34.92
-     - 37.75
+     -
+     -
+     - 34.94
+     - 35.32
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - ripple_mismatch
      - at most 2
      -
      -
      -
-     - 1.444
-     - 1.757
+     -
+     -
+     - 1.984
+     - 2.434
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - ripple
      - at most 2
-     - 0.8155
-     - 0.5983
-     - 1.078
+     - 1.631
+     - 1.398
+     - 1.973
+     - 1.463
+     - 1.989
      -
      -
      - dB
-     - schematic, extracted core
+     - schematic, inductors extracted
    * - im3_neighbour
      - at most -40
-     - -53.87
-     - -52.55
-     - -40.61
+     - -53.05
+     - -43.58
+     - -50.03
+     - -46.54
+     - -34.42
      -
      -
      - dBc
-     - schematic, extracted core
+     - schematic, inductors extracted
+   * - psrr
+     - at least 30
+     - 28.65
+     - 26.29
+     - 29.4
+     - 29.11
+     - 22.4
+     -
+     -
+     - dB
+     - schematic, inductors extracted
+   * - psrr_mismatch
+     - at least 30
+     -
+     -
+     -
+     -
+     -
+     - 25.73
+     - 28.88
+     - dB
+     - schematic, inductors extracted
+   * - psrr_goal
+     - at least 40 (stretch)
+     - 28.65
+     - 26.29
+     - 29.4
+     - 29.11
+     - 22.4
+     -
+     -
+     - dB
+     - schematic, inductors extracted
+   * - input_low_gain
+     - -7.5 to -4.5
+     - -6.556
+     - -6.602
+     - -6.579
+     - -6.452
+     - -7.601
+     -
+     -
+     - dB
+     - schematic, inductors extracted
+   * - input_high_gain
+     - -7.5 to -4.5
+     - -6.556
+     - -6.602
+     - -6.579
+     - -6.452
+     - -7.601
+     -
+     -
+     - dB
+     - schematic, inductors extracted
+   * - blocker
+     - -1 to 1
+     - -0.03865
+     - -0.1677
+     - -0.04098
+     - -0.1736
+     - 0.06329
+     -
+     -
+     - dB
+     - schematic, inductors extracted
+   * - blocker_product
+     - at most -40 (stretch)
+     - -28.5
+     - -29.47
+     - -26.12
+     - -28.53
+     - -32.38
+     -
+     -
+     - dBc
+     - schematic, inductors extracted
+   * - drift_supply
+     - at most 1
+     - 0.4473
+     - 0.7211
+     - 0.2916
+     -
+     -
+     -
+     -
+     - %
+     - schematic, inductors extracted
+   * - drift_temp
+     - at most 6
+     - 0.2929
+     - 4.357
+     - 3.771
+     -
+     -
+     -
+     -
+     - %
+     - schematic, inductors extracted
    * - model_gain
      - -7.5 to -4.5
-     - -6.269
-     - -6.569
-     - -5.985
+     - -6.526
+     - -6.586
+     - -6.541
+     - -6.43
+     - -7.553
      -
      -
      - dB
      - model
    * - model_ripple
      - at most 2
-     - 0.817
-     - 0.6116
-     - 1.066
+     - 1.612
+     - 1.41
+     - 1.909
+     - 1.453
+     - 2.021
      -
      -
      - dB
@@ -321,161 +479,141 @@ parameters measured on the same netlists. An empty cell was not run or not measu
 
 .. results end
 
-The drawn floating inductor, extracted, meets its own loss row (100/Q at 1 MHz within
-0.67 %) with -0.008, +0.308 and -0.348 % at tt, slow and fast, from ``signoff run
-signoff/ind_float.toml``. Both sign-off configurations end SIGNOFF PASS. The IM3 stretch row
-is printed and gates nothing, and its miss at slow is one of the project's open goals
-(section 9).
+Three rows of the specification are missed at ss_hot_low_supply: im3, gain and function
+(section 9). The input rows hold the source's DC level 0.3 V below and above VCM, and since IN
+is AC-coupled they read the gain row's own figure at every corner. The blocker row is the
+change of the 1 MHz tone's gain beside a 250 mVpp blocker at 2 MHz, and blocker_product the
+in-band product at 1.125 MHz of a 2.125 MHz blocker. The drift rows hold the code chosen at
+27 C and 1.8 V and move the supply from 1.62 to 1.98 V and the temperature from -40 to 105 C
+on each process with its passives.
+
+The drawn inductors, extracted, meet their own loss rows (100/Q at 1 MHz within 0.67 %) at
+every corner but one, from ``signoff run signoff/ind_float.toml`` and ``signoff run
+signoff/ind_ground.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 16 14
+
+   * - Inductor, loss (%)
+     - tt
+     - slow
+     - fast
+     - ss_cold_high_supply
+     - ss_hot_low_supply
+   * - ind_float (L2)
+     - -0.165
+     - +0.095
+     - -0.371
+     - -0.069
+     - +0.386
+   * - ind_ground (L1, L3)
+     - -0.174
+     - +0.224
+     - not measured
+     - -0.044
+     - +0.529
+
+At fast the grounded inductor's block bench finds a second operating point of the cell, with
+z near the supply; the filter itself has its intended operating point there (section 9).
 
 5. Trim
 =======
 
 The four trim pins select the bias of every transconductor through a geometric tree of
 cascaded switched mirrors, with steps near 4.7 % that rise with the code. The code is chosen
-once, at 27 C and 1.8 V, as the one whose f0 lies nearest 0.982 MHz. That target sits below
-1 MHz because f0 rises from its value at 27 C and 1.8 V towards the slow corner. In the
-sign-off run the search chose codes 8, 13 and 2 at tt, slow and fast, and f0 at the slow
-corner lay 4.6 % above its value at 27 C and 1.8 V (1.047 against 1.001 MHz), at the fast
-corner 0.3 % above (0.989 against 0.986 MHz).
+once, at 27 C and 1.8 V, as the one whose f0 lies nearest 1.000 MHz. The bias carries the
+temperature and supply compensation, so f0 at a fixed code drifts about evenly either side of
+its value at 27 C and 1.8 V, and the target is the middle of the band. In the sign-off run the
+search chose codes 8, 13, 3, 13 and 13 at tt, slow, fast, ss_cold_high_supply and
+ss_hot_low_supply.
 
-The table below gives f0 at every code at 27 C and 1.8 V on each process with its passives.
-The transistor figures are from ``make trim-span`` (the span bench, schematic with ind_float
-extracted) and the model figures from ``make model-sweeps`` (the model_codes bench).
+The table below gives f0 at every code at 27 C and 1.8 V on each process with its passives,
+from ``make trim-span`` (the span bench, schematic with both inductors extracted). The model's
+own code sweep was not run again for this release.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 15 15 15 15 15 15
+   :widths: 16 28 28 28
 
    * - Code
-     - tt, transistors (MHz)
-     - tt, model (MHz)
-     - slow, transistors (MHz)
-     - slow, model (MHz)
-     - fast, transistors (MHz)
-     - fast, model (MHz)
+     - tt (MHz)
+     - slow (MHz)
+     - fast (MHz)
    * - 0
-     - 0.698
-     - 0.698
-     - 0.551
-     - 0.551
-     - 0.910
-     - 0.910
+     - 0.681
+     - 0.536
+     - 0.890
    * - 1
-     - 0.728
-     - 0.727
-     - 0.575
-     - 0.574
-     - 0.946
-     - 0.946
+     - 0.710
+     - 0.559
+     - 0.927
    * - 2
-     - 0.759
-     - 0.759
-     - 0.600
-     - 0.600
-     - 0.986
-     - 0.986
+     - 0.742
+     - 0.585
+     - 0.967
    * - 3
-     - 0.792
-     - 0.792
-     - 0.627
-     - 0.627
-     - 1.028
-     - 1.027
+     - 0.776
+     - 0.613
+     - 1.010
    * - 4
-     - 0.828
-     - 0.829
-     - 0.657
-     - 0.657
-     - 1.073
-     - 1.073
+     - 0.813
+     - 0.643
+     - 1.056
    * - 5
-     - 0.866
-     - 0.866
-     - 0.688
-     - 0.688
-     - 1.119
-     - 1.119
+     - 0.851
+     - 0.674
+     - 1.103
    * - 6
-     - 0.907
-     - 0.907
-     - 0.721
-     - 0.721
-     - 1.170
-     - 1.169
+     - 0.893
+     - 0.708
+     - 1.155
    * - 7
-     - 0.949
-     - 0.949
-     - 0.756
-     - 0.756
-     - 1.221
-     - 1.221
+     - 0.936
+     - 0.744
+     - 1.209
    * - 8
-     - 0.994
-     - 0.994
-     - 0.792
-     - 0.792
-     - 1.277
-     - 1.277
+     - 0.981
+     - 0.780
+     - 1.264
    * - 9
-     - 1.040
-     - 1.040
-     - 0.830
-     - 0.830
-     - 1.333
-     - 1.333
+     - 1.029
+     - 0.820
+     - 1.323
    * - 10
-     - 1.089
-     - 1.089
-     - 0.871
-     - 0.871
-     - 1.393
-     - 1.392
+     - 1.079
+     - 0.861
+     - 1.384
    * - 11
-     - 1.139
-     - 1.139
-     - 0.913
-     - 0.912
-     - 1.453
-     - 1.453
+     - 1.131
+     - 0.904
+     - 1.448
    * - 12
-     - 1.192
-     - 1.192
-     - 0.957
-     - 0.957
-     - 1.517
-     - 1.517
+     - 1.186
+     - 0.950
+     - 1.514
    * - 13
-     - 1.245
-     - 1.245
-     - 1.001
-     - 1.001
-     - 1.580
-     - 1.580
+     - 1.242
+     - 0.997
+     - 1.581
    * - 14
-     - 1.301
      - 1.300
-     - 1.047
-     - 1.047
-     - 1.645
-     - 1.645
+     - 1.045
+     - 1.650
    * - 15
-     - 1.355
-     - 1.355
+     - 1.358
      - 1.094
-     - 1.093
-     - 1.710
-     - 1.710
+     - 1.718
 
-The trim spans 1.941, 1.984 and 1.879 (code 15 over code 0) at tt, slow and fast, with its
-largest step 4.73, 4.90 and 4.55 % (trim-span run). The model lies within 0.2 % of the
-transistors at every code.
+The trim spans 1.995, 2.042 and 1.930 (code 15 over code 0) at tt, slow and fast, with its
+largest step 4.92, 5.07 and 4.68 % (trim-span run).
 
 6. Typical curves
 =================
 
 The plots below are made by ``make datasheet`` (tonepass/datasheet.py) from the sign-off run,
 the trim-span run and the model's code sweep. Each names its run and netlist in its caption.
-All transistor curves are from the schematic netlists with ind_float extracted.
+All transistor curves are from the schematic netlists with both inductors extracted.
 
 .. figure:: images/response.png
 
@@ -485,13 +623,13 @@ All transistor curves are from the schematic netlists with ind_float extracted.
 .. figure:: images/noise.png
 
    Output noise density over the integration band at tt, slow and fast (ac bench). Referred
-   to the midband gain and integrated from 0.5 to 2 MHz it gives 104.5, 84.4 and 128.7 uV.
+   to the midband gain and integrated from 0.5 to 2 MHz it gives 105.8, 84.7 and 132.0 uV.
 
 .. figure:: images/im3_spectrum.png
 
    Output spectrum at slow, code 13, for two 25 mVpp tones at 0.95 and 1.05 MHz (im3 bench, the
    last 20 us of the record), in dB against the larger tone. The im3 bench refers each product
-   to its nearer tone and prints -44.4 dBc.
+   to its nearer tone and prints -50.1 dBc.
 
 .. figure:: images/startup.png
 
@@ -500,8 +638,8 @@ All transistor curves are from the schematic netlists with ind_float extracted.
 
 .. figure:: images/trim.png
 
-   f0 at every trim code at 27 C and 1.8 V on each process, transistors (trim-span run) and
-   model (model_codes sweep), with the target and the limits.
+   f0 at every trim code at 27 C and 1.8 V on each process, transistors (trim-span run), with
+   the target and the limits.
 
 7. Behavioural model
 ====================
@@ -513,74 +651,110 @@ reference and the buffer. "Behavioural model" gives its equations, how the model
 measures its parameters on the transistors at each corner and code, and its sweeps.
 
 The table below compares the model with the transistors at the sign-off's corners and codes
-(model bench of the sign-off run, schematic with ind_float extracted).
+(model bench of the sign-off run, schematic with both inductors extracted).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 25 15 15 15 15 15
 
    * - Figure
      - tt
      - slow
      - fast
+     - ss_cold_high_supply
+     - ss_hot_low_supply
    * - f0, transistors / model (MHz)
-     - 0.99396 / 0.99384
-     - 1.04687 / 1.04690
-     - 0.98930 / 0.98906
+     - 0.98086 / 0.98083
+     - 1.01527 / 1.01562
+     - 1.03193 / 1.03176
+     - 1.02033 / 1.02034
+     - 0.96614 / 0.96518
    * - f0 error of the model (%)
-     - -0.012
-     - +0.003
-     - -0.025
+     - -0.003
+     - +0.034
+     - -0.017
+     - +0.002
+     - -0.099
    * - Ripple, transistors / model (dB)
-     - 0.82 / 0.82
-     - 0.60 / 0.61
-     - 1.08 / 1.07
+     - 1.63 / 1.61
+     - 1.40 / 1.41
+     - 1.97 / 1.91
+     - 1.46 / 1.45
+     - 1.99 / 2.02
    * - Gain, transistors / model (dB)
-     - -6.31 / -6.27
-     - -6.60 / -6.57
-     - -6.04 / -5.99
+     - -6.56 / -6.53
+     - -6.60 / -6.59
+     - -6.58 / -6.54
+     - -6.45 / -6.43
+     - -7.60 / -7.55
 
-The model's sweeps, outside sign-off (``make model-sweeps``), give the figures below. All of
-them come from the model.
+The model's sweeps run outside sign-off. ``make model-drift`` holds the code chosen at 27 C and
+1.8 V and moves the supply and the temperature at each process, beside the transistors' drift
+bench. The model lies within 0.05 % of the transistors at every point, and both give the
+figures below ("Behavioural model", section 3).
 
-* Over -40 to 105 C and 1.62 to 1.98 V at each process, with the code chosen at 27 C and
-  1.8 V: f0 0.923 to 1.114 MHz, gain -7.28 to -5.93 dB, ripple 0.61 to 1.55 dB, rejection at
-  least 37.1 dB at 0.5 MHz and 32.5 dB at 2 MHz. Only ss at -40 C and 1.98 V misses a row, with
-  f0 at 1.114 MHz.
-* Over the 16 codes at 27 C and 1.8 V: ripple 0.68 to 1.45 dB at every code on every process.
-* IM3 against amplitude and spacing at the three corners: the products rise 11 to 12 dB for
-  each doubling of the tones up to 50 mVpp, and are worst at a spacing of 100 to 200 kHz. The
-  model is 4 to 5 dB pessimistic at tt and slow and 4 dB optimistic at fast against the
-  transistors at the specification's point, so the IM3 row stays with the transistors.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Drift at a fixed code, model / transistors
+     - tt (code 8)
+     - ss (code 13)
+     - ff (code 3)
+   * - Supply, 1.62 to 1.98 V (%)
+     - 0.44 / 0.45
+     - 0.70 / 0.72
+     - 0.28 / 0.29
+   * - Temperature, -40 to 105 C (%)
+     - 0.27 / 0.29
+     - 4.39 / 4.36
+     - 3.72 / 3.77
+
+The model's sweeps over the codes and of IM3 against tone amplitude and spacing were taken on
+the earlier top level, where one Gin took IN at its gates and vcm_ref was a supply divider,
+and were not taken again for this release.
 
 8. Drawn core
 =============
 
-The floating inductor ind_float (one ota_diso, one ota_sido, the series resistor and CL2) is
-drawn by one Magic Tcl script, layout/ind_float.tcl, from the OTAs' unit devices. Pair A,
-pair B, the tails and the bias diodes of each OTA are common-centroid or interdigitated with
-dummies at the row ends, inside one guard ring per OTA, and CL2 is an array of eleven MIM units
-over the OTAs' routing. The sign-off extracts it with capacitance only and simulates it in
-every filter bench, where CL2 holds 19.8 pF with its fringe. Its own configuration checks DRC,
-LVS and its loss row, and a planted crossed gate in a common-centroid pair must fail LVS.
+The floating inductor ind_float (one ota_diso, one ota_sido, CL2 and its shunt resistor) and
+the grounded inductor ind_ground (four ota_diso, six ota_sido, CL and its shunt resistor) are
+each drawn by one Magic Tcl script, layout/ind_float.tcl and layout/ind_ground.tcl, which share
+the procedures of layout/units.tcl. Pair A, pair B, the tails and the bias diodes of each OTA
+are common-centroid or interdigitated with dummies at the row ends, inside one guard ring per
+OTA, and each CL is an array of equal MIM units over the OTAs' routing. A shunt of
+res_high_po_0p35 units from the capacitor node to VSS sets each inductor's loss, since its
+term follows 1/(R C) and so balances the OTAs' own loss, which is highest at ss_hot_low_supply.
+The sign-off extracts each cell with capacitance only, and the filter simulates that
+extraction with its parallel units merged (``make extracted``). Each cell's own configuration
+checks DRC, LVS and its loss row, and a planted fault in each must fail LVS: a crossed gate
+in a common-centroid pair of ind_float, and CL's top plates left off z in ind_ground.
 
 .. figure:: images/ind_float_layout.png
 
    The drawn floating inductor (``make picture``).
 
+.. figure:: images/ind_ground_layout.png
+
+   The drawn grounded inductor (``make picture``).
+
 9. Sign-off and open items
 ==========================
 
 The sign-off is ``signoff run`` on each configuration in signoff/: tonepass.toml (every row
-above, at tt, slow and fast, with 20 mismatch samples at slow and fast) and ind_float.toml
-(the drawn core). Only a last line of SIGNOFF PASS is signed off. Three faults are planted in
-copies of the project, each of which must make a row fail: Gin biased from Gl's tree output
-(the model's gain row), the buffer's tree output entered with ten times its copies (the
-supply power row) and the crossed gate in the drawn core (LVS).
+above, at the five corners, with 20 mismatch samples at slow and fast), ind_float.toml and
+ind_ground.toml (the drawn inductors). Only a last line of SIGNOFF PASS is signed off. Four
+faults are planted in copies of the project, each of which must make a row fail: the second
+Gin copy's input on VCM (the model's gain row), the buffer's tree output entered with ten times
+its copies (the supply power row), and one layout slip in each drawn inductor (LVS). The
+first cannot be judged while the model's gain row fails at ss_hot_low_supply without it.
 
-Every binding row of the specification is met. The IM3 stretch row and the project's own
-goals that are still missed are listed, with their best figures and attempts, in
-signoff/pending and in "Goals still missed": the IM3 stretch of -46 dBc at slow (-44.4 dBc), the noise goal of 125 uV at fast (128.7 uV), the
-ripple of one fast sample in 100 (2.10 dB against 2 dB), the OTAs' excess noise, the trim step
-(4.90 % at slow against about 4 %), and the supply sensitivity, which moves f0 to 1.114 MHz at
-ss, -40 C and 1.98 V, outside the f0 row at that crossed corner (transistors and model agree).
+Not every binding row of the specification is met. At ss_hot_low_supply, the slow part at
+105 C and 1.62 V, im3 reads -34.2 dBc, the gain -7.60 dB and the 1 MHz tone -8.00 dB, and the
+project's own rows there (the IM3 at the neighbour code, the input rows and the model's rows)
+miss with them. The project's supply rejection row of 30 dB is missed at every corner (22.4
+to 29.4 dB), the ripple over mismatch on 9 of 40 samples (worst 2.43 dB), and the grounded
+inductor's loss is not measured at fast. Each is listed with its analysis and attempts in
+signoff/pending and in "Rows and goals still missed", with the project's goals (supply
+rejection of 40 dB, the blocker product of -40 dBc, the IM3 stretch and the noise at fast)
+and the parts not built yet: automatic tuning, power-down and the whole macro's layout.

@@ -69,7 +69,8 @@ The ten faults of the first review are listed below with their coverage in the p
      - eats margin
      - The search aims at the centre of the drift. The resistor alone gives +2.9 % cold and
        -4.5 % hot, hence 1.008 MHz in Tonepass architecture, section 4, but the schematic ac runs drift +7.0 % at the
-       slow corner and -3.4 % at the fast corner, so the search aims at 0.982 MHz. Net Q of
+       slow corner and -3.4 % at the fast corner, so the search aimed at 0.982 MHz. Since
+       the bias carries the temperature compensation of R29 it aims at 1.000 MHz. Net Q of
        150 or more.
      - function row at slow and fast; f0 and f0_mismatch at slow and fast.
    * - R7
@@ -251,3 +252,128 @@ block bench or mismatch sample. The table gives the fix and what covers it now.
        script imports it. Every device comment is restated from the operating point at tt.
      - tests/test_witness.py.
 
+
+1.4 Review of the whole supply and temperature range
+====================================================
+
+The third reading held the filter against the whole range of supply and temperature, the
+source it will face and the review's own rules of hygiene. The seven faults below each came
+with a failing case from a run on the landed netlists. The table gives the fix and what covers
+it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - VCM was 0.55 VDD from a divider, and the resonators amplified it, so f0 reached
+       1.114 MHz at ss, -40 C and 1.98 V, and 10 mVpp of supply ripple reached OUT at about
+       -10 dBc of the tone.
+     - blocks f0
+     - VCM is the gate voltage of a standard-threshold replica of the OTA input pair, fed
+       from the tree, so it is referred to VSS. A filter of about 120k and 50 pF holds it
+       well below the band, and a start-up timer bypasses the filter resistor while the tree
+       comes up.
+     - f0 and every locked row at the five locked corners; the project's rows drift_supply
+       (1 % at tt, slow and fast), psrr (30 dB at every corner), psrr_mismatch (20 samples at
+       slow and fast) and psrr_goal (40 dB, printed); settle and startup with the real
+       vcm_ref in the start-up bench.
+   * - R22
+     - No sign-off corner crossed supply and temperature, and the documents said that every
+       binding row was met.
+     - hides a miss
+     - The locked limits carry ss_cold_high_supply and ss_hot_low_supply. A locked row that
+       misses at either stands in the open list as a miss of the specification's row.
+     - every row of the sign-off run at five corners; the open list, which CI prints.
+   * - R23
+     - IM3 at ff, 105 C and 1.62 V read -37.2 dBc at the neighbour code.
+     - im3 near its limit
+     - The reference of R21, then the im3 bench with its neighbour code at ss_hot_low_supply
+       in sign-off and at the fast part at 1.62 V in the crossings.
+     - im3 and im3_neighbour at the five corners, where ss_hot_low_supply misses both
+       (-34.2 and -34.4 dBc, on the open list); ``make crossings`` with the ac and im3
+       benches (printed outside CI), where the fast part at 1.62 V now gives -47.7 and
+       -52.9 dBc.
+   * - R24
+     - A source 100 mV off VCM gave -7.8 dB at tt and -8.7 dB at slow.
+     - blocks gain
+     - IN is AC-coupled. A 2 pF MIM capacitor and a 1.6 pF MIM capacitor to VSS halve the
+       swing at Gin's gates, and about 2.5 MOhm of res_high_po biases them at VCM, with the
+       corner near 18 kHz. Gin is two ota_diso copies, which make up the gain.
+     - the project's rows input_low_gain and input_high_gain, with the source 0.3 V below and
+       above VCM, at every corner.
+   * - R25
+     - A 250 mVpp blocker at 2 MHz moved the tone's gain by 1.2 to 1.6 dB.
+     - eats margin
+     - The half divider of R24 keeps the blocker inside Gin's linear range.
+     - the project's row blocker (1 dB) at every corner, with the in-band product of a
+       2.125 MHz blocker printed beside it (blocker_product, a goal).
+   * - R26
+     - The deepest dip taken as the shallowest, or the gain read at the peak, left every test
+       passing.
+     - hides a miss
+     - Tests of the passband measure on knotted responses with unequal dips in both orders
+       and with the peak off the geometric centre, each against its analytic answer.
+     - tests/test_measure.py; tests/test_slips.py applies both slips as patches to a copy
+       and requires a failure.
+   * - R27
+     - The settle row was labelled as extracted, the ind_float bench fed code 8's currents at
+       every corner, and every ac run wrote twelve noise files that no figure read.
+     - hygiene
+     - Each figure's source follows its bench's cells. Both inductor benches feed each corner
+       the tree's currents and VCM at the code that the filter's search chooses there, from a
+       table that ``make inductor-bias`` writes and that the benches refuse once the bias
+       schematics or the trim target change. The ac run writes only the total noise.
+     - tests/test_results.py; tests/test_inductorbench.py; the loss rows of ind_float and
+       ind_ground at five corners.
+
+1.5 Review of the plan beyond the specification
+===============================================
+
+The fourth reading took the plan beyond the specification before it was built. R28, R30 and
+R31 concern automatic tuning and power-down, which are not built yet, and each stands in the
+open list until its part is. R29 and R32 are covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - A master tank with its loss nulled has no set swing.
+     - blocks auto mode
+     - A defined loss in the master's tank and a stronger negative gm by a fixed ratio.
+     - not built yet (open list).
+   * - R29
+     - f0 at a fixed code moved +8.1 and -5.5 % from 27 C to -40 and 105 C at ss.
+     - eats margin
+     - A share of the bias current that rises with temperature, from a bleed of R1's units,
+       holds the OTAs' gm, and a supply sense in bias_core takes out the OTAs' own rise with
+       the supply. The search aims at the centre of the new drift, 1.000 MHz.
+     - the project's row drift_temp (6 % at tt, slow and fast); f0 at the two new corners.
+   * - R30
+     - A search that ends on a rail throws away a usable code.
+     - blocks auto mode
+     - The rail code is kept, and FAULT is raised only beyond one step.
+     - not built yet (open list).
+   * - R31
+     - The power rows cannot see the logic.
+     - blocks power-down
+     - REFCLK gated by EN, and the flow's power estimate in the power rows.
+     - not built yet (open list).
+   * - R32
+     - CI could not carry Part II as first drawn.
+     - blocks CI
+     - A time table of every bench, per-device noise only where a figure needs it, no saved
+       vector that no figure reads, and the drawn inductors simulated with their extraction's
+       parallel units merged.
+     - the time table in "Bench costs", rebuilt by ``make timetable``; tests/test_extracted.py.

@@ -8,8 +8,9 @@
 ==========================
 
 Every mismatch sample is trimmed on its own, at 27 C and 1.8 V, and then measured at its
-corner. Each sample N runs with its own fixed seed, so a rerun repeats it. The floating
-inductor is the extracted layout (capacitance only) and every other block is the schematic.
+corner. Each sample N runs with its own fixed seed, so a rerun repeats it. Both drawn
+inductors are their extracted layouts (capacitance only, parallel units merged), and every
+other block is the schematic.
 Ripple is the highest in-band point over the deepest in-band dip, so the 1 dB Chebyshev
 ripple of the ladder itself reads about 1 dB.
 
@@ -17,29 +18,36 @@ ripple of the ladder itself reads about 1 dB.
 ==============================
 
 The 20 samples at slow and fast belong to the f0_mismatch row and to the project's gain,
-rejection and ripple rows, and run in CI. The spread of the last sign-off run is listed below,
-taken with ``python3 -m tonepass.spread build/signoff/tonepass/spec/ac`` and the figure names.
-Every run gave its figures, and no trim search stopped on a saturated code.
+rejection, ripple and supply rejection rows, and run in CI. The spread of the last sign-off
+run is listed below, taken with ``python3 -m tonepass.spread build/signoff/tonepass/spec/ac``
+and the figure names. Every run gave its figures, and no trim search stopped on a saturated
+code.
 
 ========  ==================  =======  =======  =======  =======
 Corner    Figure              Min      Mean     Sigma    Max
 ========  ==================  =======  =======  =======  =======
-slow      f0 (MHz)            0.984    1.019    0.017    1.055
-slow      gain (dB)           -7.14    -6.63    0.31     -6.03
-slow      ripple (dB)         0.55     0.88     0.22     1.44
-slow      rejection 0.5 MHz   40.3     41.7     0.8      43.5
-slow      rejection 2 MHz     34.9     36.6     0.9      38.0
-slow      trim code           11       12.5     0.69     14
-fast      f0 (MHz)            0.967    0.986    0.011    1.004
-fast      gain (dB)           -6.58    -6.08    0.24     -5.67
-fast      ripple (dB)         1.04     1.27     0.19     1.76
-fast      rejection 0.5 MHz   40.2     41.8     0.8      43.0
-fast      rejection 2 MHz     37.8     38.7     0.5      39.6
-fast      trim code           1        1.9      0.72     3
+slow      f0 (MHz)            0.988    1.019    0.021    1.054
+slow      gain (dB)           -7.09    -6.63    0.32     -5.96
+slow      ripple (dB)         1.19     1.47     0.20     1.98
+slow      rejection 0.5 MHz   35.6     36.7     0.6      38.2
+slow      rejection 2 MHz     34.9     36.7     0.9      37.9
+slow      noise (uVrms)       81.3     84.9     1.9      87.7
+slow      PSRR (dB)           25.7     26.2     0.26     26.6
+slow      trim code           12       13.2     0.62     14
+fast      f0 (MHz)            1.007    1.027    0.013    1.053
+fast      gain (dB)           -6.99    -6.59    0.27     -5.94
+fast      ripple (dB)         1.77     2.00     0.18     2.43
+fast      rejection 0.5 MHz   35.5     35.9     0.4      37.0
+fast      rejection 2 MHz     35.3     36.7     0.7      37.9
+fast      noise (uVrms)       127.2    132.0    2.5      135.8
+fast      PSRR (dB)           28.9     29.4     0.23     29.8
+fast      trim code           2        2.95     0.69     4
 ========  ==================  =======  =======  =======  =======
 
-The f0_mismatch row is met at both corners, and so are the gain, both rejections and the
-ripple. The trim codes keep one code spare at the top at slow and one at the bottom at fast.
+The f0_mismatch row is met at both corners, and so are the gain and both rejections. The
+ripple row over mismatch is missed on 9 of the 40 samples, all of them at fast, where
+the nominal ripple is 1.97 dB. The supply rejection row of 30 dB is missed on every sample.
+The trim codes keep one code spare at the top at slow.
 
 1.2 One hundred samples outside CI
 ==================================

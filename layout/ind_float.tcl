@@ -7,110 +7,8 @@
 # Device tables
 # ----------------------------------------------------------------------------
 
-# One line a device: the kit's model, one unit's w and l in um, then drain,
-# gate and source. The units are those of the OTA schematics, where their
-# sizes are argued, and the units of a device are joined in parallel by the
-# tracks.
-
-array set devices {
-    diso {
-        MD    nfet_01v8_lvt  2.5   2    ibias ibias vss
-        MTA   nfet_01v8_lvt  2.5   2    sa    ibias vss
-        MTB   nfet_01v8_lvt  2.5   2    sb    ibias vss
-        MN    nfet_01v8_lvt  2.5   2    vcp   ibias vss
-        MA1   nfet_01v8_lvt  2.5   1    nl    inp   sa
-        MA2   nfet_01v8_lvt  2.5   1    nr    inn   sa
-        MB1   nfet_01v8_lvt  2.5   1    nr    inp   sb
-        MB2   nfet_01v8_lvt  2.5   1    nl    inn   sb
-        MCL   nfet_01v8_lvt  2.5   0.5  dl    vcn   nl
-        MCR   nfet_01v8_lvt  2.5   0.5  out   vcn   nr
-        MCB1  nfet_01v8      2.5   4    vcn   vcn   vr1
-        MCB2  nfet_01v8      2.5   4    vr1   vcn   vr2
-        MCB3  nfet_01v8      2.5   4    vr2   vcn   vr3
-        MCB4  nfet_01v8      2.5   4    vr3   vcn   sb
-        MQL   pfet_01v8_lvt  2     0.5  dl    vcp   pl
-        MQR   pfet_01v8_lvt  2     0.5  out   vcp   pr
-        MPL   pfet_01v8_lvt  2     1    pl    dl    vdd
-        MPR   pfet_01v8_lvt  2     1    pr    dl    vdd
-        MPT   pfet_01v8_lvt  2     12   vx    vcp   vdd
-        MPB   pfet_01v8_lvt  2     0.5  vcp   vcp   vx
-        MPU   pfet_01v8_lvt  2     12   vcn   vcp   vdd
-    }
-    sido {
-        MD    nfet_01v8_lvt  0.75  2    ibias ibias vss
-        MTA   nfet_01v8_lvt  0.75  2    sa    ibias vss
-        MTB   nfet_01v8_lvt  0.75  2    sb    ibias vss
-        MN    nfet_01v8_lvt  0.75  2    vcp   ibias vss
-        MA1P  nfet_01v8_lvt  0.75  1    nlp   in    sa
-        MA2P  nfet_01v8_lvt  0.75  1    nrp   ref   sa
-        MB1P  nfet_01v8_lvt  0.75  1    nrp   in    sb
-        MB2P  nfet_01v8_lvt  0.75  1    nlp   ref   sb
-        MA1N  nfet_01v8_lvt  0.75  1    nln   ref   sa
-        MA2N  nfet_01v8_lvt  0.75  1    nrn   in    sa
-        MB1N  nfet_01v8_lvt  0.75  1    nrn   ref   sb
-        MB2N  nfet_01v8_lvt  0.75  1    nln   in    sb
-        MCLP  nfet_01v8_lvt  0.75  0.5  dlp   vcn   nlp
-        MCRP  nfet_01v8_lvt  0.75  0.5  outp  vcn   nrp
-        MCLN  nfet_01v8_lvt  0.75  0.5  dln   vcn   nln
-        MCRN  nfet_01v8_lvt  0.75  0.5  outn  vcn   nrn
-        MCB1  nfet_01v8      0.75  4    vcn   vcn   vr1
-        MCB2  nfet_01v8      0.75  4    vr1   vcn   sb
-        MQLP  pfet_01v8_lvt  2     0.5  dlp   vcp   plp
-        MQRP  pfet_01v8_lvt  2     0.5  outp  vcp   prp
-        MQLN  pfet_01v8_lvt  2     0.5  dln   vcp   pln
-        MQRN  pfet_01v8_lvt  2     0.5  outn  vcp   prn
-        MPLP  pfet_01v8_lvt  2     1    plp   dlp   vdd
-        MPRP  pfet_01v8_lvt  2     1    prp   dlp   vdd
-        MPLN  pfet_01v8_lvt  2     1    pln   dln   vdd
-        MPRN  pfet_01v8_lvt  2     1    prn   dln   vdd
-        MPT   pfet_01v8_lvt  2     11   vx    vcp   vdd
-        MPB   pfet_01v8_lvt  2     0.5  vcp   vcp   vx
-        MPU   pfet_01v8_lvt  2     11   vcn   vcp   vdd
-    }
-}
-
-# Rows from the bottom up, NMOS rows first. A token is one unit (MA1), k
-# units in a run (MTA*6) or one device of k fingers of the unit that share
-# their diffusion (MQL/13). D is a one-finger dummy of its neighbour's size
-# with every terminal on the rail. A "|" splits a row into a left part,
-# pushed to the left edge, and a right part, pushed to the right edge. A row
-# without one, or the middle of three parts, is centred.
-#
-# Tails and bias diodes are interdigitated and pairs A and B are
-# common-centroid over two rows. The cascodes match less closely, so each is
-# one multi-finger device, which keeps the mirror nodes small. The signal
-# rows of ota_diso sit at its left edge and the two halves of ota_sido at its
-# two edges, next to their trunks.
-
-array set rows {
-    diso {
-        {MCB1 MCB2 MCB3 MCB4}
-        {D MTA/2 MTA/2 MTA/2 MTB MD MTB MTA/2 MTA/2 MTA/2 D}
-        {D MTA/2 MTA/2 MTA/2 MD MTB MD MTA/2 MTA/2 MTA/2 D}
-        {D MTA/2 MTA/2 MTA/2 MD MTB MD MTA/2 MTA/2 MTA/2 D}
-        {D MTA/2 MTA/2 MTA/2 MD MN MTA/2 MTA/2 MTA/2 D}
-        {D MB1/2 MB2/2 MB1/2 MA1 MA2 MB2/2 MB1/2 MB2/2 D |}
-        {D MB2/2 MB1/2 MB2/2 MA2 MA1 MB1/2 MB2/2 MB1/2 D |}
-        {MCL/4 MCR/4 |}
-        {D MPL MPR MPR MPL D |}
-        {MQL/26 |}
-        {MQR/26 |}
-        {MPT MPB/2 MPU}
-    }
-    sido {
-        {D MTA/2 MTA/2 MTA/2 MD MTB MD MTA/2 MTA/2 MTA/2 D}
-        {D MTA/2 MTA/2 MTA/2 MTB MD MTB MTA/2 MTA/2 MTA/2 D}
-        {D MTA/2 MTA/2 MTA/2 MTB MD MTB MTA/2 MTA/2 MTA/2 D}
-        {D MTA/2 MTA/2 MTA/2 MD MTB MN MD MTA/2 MTA/2 MTA/2 D}
-        {D MB1P/2 MB2P/2 MB1P/2 MA1P MA2P MB2P/2 MB1P/2 MB2P/2 D | D MB1N/2 MB2N/2 MB1N/2 MA1N MA2N MB2N/2 MB1N/2 MB2N/2 D}
-        {D MB2P/2 MB1P/2 MB2P/2 MA2P MA1P MB1P/2 MB2P/2 MB1P/2 D | D MB2N/2 MB1N/2 MB2N/2 MA2N MA1N MB1N/2 MB2N/2 MB1N/2 D}
-        {MCLP/4 MCRP/4 | MCB1 MCB2 | MCRN/4 MCLN/4}
-        {D MPLP MPRP D | D MPRN MPLN D}
-        {MQLP/13 | MQLN/13}
-        {MQRP/13 | MQRN/13}
-        {MPT MPB MPU}
-    }
-}
+# The OTAs' unit devices and rows are shared with the grounded inductor's script.
+source [file join [file dirname [info script]] ota_devices.tcl]
 
 # OTA pins on the cell's nets
 array set pins {
@@ -121,12 +19,12 @@ array set pins {
 # Nets that carry no signal of their own, by their name inside the OTA
 set quiet {vss vdd sa sb vcp vcn ibias vx vf1 vf2 vr1 vr2 vr3}
 
-# MIM units of CL2, top plate on zc and bottom plate on vss. Slots are
+# MIM units of CL2, top plate on z and bottom plate on vss. Slots are
 # column and row on a grid from the lower left corner of ota_diso. The array
 # covers ota_diso and the tails of ota_sido, since a bottom plate over the
 # signal rows of ota_sido costs more loss than one over ota_diso. The units
 # are drawn smaller than the 29.8 um of a fringeless 19.8 pF, because Magic
-# extracts about 0.9 pF of fringe and straps on zc.
+# extracts about 0.9 pF of fringe and straps on z.
 set mim_size    29.1
 set mim_slots {
     0 0  0 1  0 2  0 3
@@ -134,452 +32,13 @@ set mim_slots {
     2 0  3 0  2 3
 }
 
-# Series resistor of CL2 from z to zc, units of res_high_po_5p73 side by
-# side in the slot that the array leaves free over ota_sido
-set series_units   3
-set series_length  1.0
+# Shunt resistor from z to vss, res_high_po_0p35 units in series right of
+# ota_sido. Its loss term 1/(omega CL2 Rp) falls as R C rises, where a
+# series resistor's term rose with it.
+set shunt_units   18
+set shunt_length  93.0
 
-# ----------------------------------------------------------------------------
-# Pitches and clearances, um
-# ----------------------------------------------------------------------------
-
-set grid        0.005
-set wire        0.14
-set pitch       0.6
-set device_gap  0.3
-set row_gap     0.35
-set ring_gap    1.0
-set well_gap    1.0
-set ota_gap     3.0
-set mim_gap     1.5
-
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-proc ongrid {value} {
-    global grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc um {value} {
-    return [format %.3fum [ongrid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.225}] [expr {$y - 0.16}] [expr {$x + 0.225}] [expr {$y + 0.16}]
-    square m3 $x $y 0.45
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square m3 $x $y 0.5
-    square m4 $x $y 0.5
-    square via3 $x $y 0.32
-}
-
-proc mcon {x y} {
-    square m1 $x $y 0.32
-    square viali $x $y 0.17
-}
-
-# vertical m1 and horizontal m2 of the wire width
-proc vwire {x y1 y2} {
-    global wire
-    set half [expr {$wire / 2.0}]
-    rect m1 [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc hwire {y x1 x2} {
-    global wire
-    set half [expr {$wire / 2.0}]
-    rect m2 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-# the kit's tap ring on the box's centre line
-proc ring {x1 y1 x2 y2 contact diffusion} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    tech unlock *
-    sky130::guard_ring_draw $contact $diffusion
-    tech revert
-}
-
-# a straight run of the same tap, which keeps every device near a tap
-proc strip {x1 x2 y contact diffusion} {
-    set y1 [expr {$y - 0.085}]
-    set y2 [expr {$y + 0.085}]
-    tech unlock *
-    rect li $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y2
-    rect $diffusion $x1 $y1 $x2 $y2
-    tech revert
-}
-
-proc label_port {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-
-# ----------------------------------------------------------------------------
-# Device cells
-# ----------------------------------------------------------------------------
-
-# A device cell is one unit, or k fingers of it, with a gate contact on top
-# of each finger and metal on all three terminals. Cells are made first,
-# since the generator moves the edit cell.
-
-proc cell_for {model w l {fingers 1}} {
-    global cell_of
-    set key "$model $w $l $fingers"
-    if {![info exists cell_of($key)]} {
-        set cell_of($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf $fingers m 1 guard 0 topc 1 botc 0 \
-            full_metal 1 viasrc 100 viadrn 100 viagate 100]
-    }
-    return $cell_of($key)
-}
-
-# x of each source and drain stripe from the cell's centre, sources at the
-# even places
-proc stripes {l fingers} {
-    set pitch [expr {$l + 0.29}]
-    set xs {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend xs [expr {($k - $fingers / 2.0) * $pitch}]
-    }
-    return $xs
-}
-
-# rows as lists of {cell model w l drain gate source side fingers}, on the
-# cell's nets
-proc resolve {ota} {
-    global devices rows pins
-    array set pin $pins($ota)
-    foreach {name model w l drain gate source} $devices($ota) {
-        set spec($name) [list $model $w $l $drain $gate $source]
-    }
-    set resolved {}
-    foreach row $rows($ota) {
-        set expanded {}
-        foreach token $row {
-            if {[regexp {^(\w+)\*(\d+)$} $token -> name count]} {
-                lappend expanded {*}[lrepeat $count $name]
-            } else {
-                lappend expanded $token
-            }
-        }
-        set parts [split [string map {| \x01} $expanded] \x01]
-        switch [llength $parts] {
-            1 { set halves [list C [lindex $parts 0]] }
-            2 { set halves [list L [lindex $parts 0] R [lindex $parts 1]] }
-            3 { set halves [list L [lindex $parts 0] C [lindex $parts 1] R [lindex $parts 2]] }
-        }
-        set entries {}
-        foreach {side tokens} $halves {
-            set count [llength $tokens]
-            for {set i 0} {$i < $count} {incr i} {
-                set token [lindex $tokens $i]
-                set fingers 1
-                regexp {^(\w+)/(\d+)$} $token -> token fingers
-                if {$token eq "D"} {
-                    if {$i > 0 && [lindex $tokens [expr {$i - 1}]] ne "D"} {
-                        set j [expr {$i - 1}]
-                    } elseif {$i < $count - 1 && [lindex $tokens [expr {$i + 1}]] ne "D"} {
-                        set j [expr {$i + 1}]
-                    } else {
-                        set j [expr {$i - 1}]
-                        while {[lindex $tokens $j] eq "D"} { incr j -1 }
-                    }
-                    lassign $spec([lindex [split [lindex $tokens $j] /] 0]) model w l
-                    set rail [expr {[string match n* $model] ? "vss" : "vdd"}]
-                    set nets [list $rail $rail $rail]
-                } else {
-                    lassign $spec($token) model w l drain gate source
-                    set nets {}
-                    foreach net [list $drain $gate $source] {
-                        lappend nets [expr {[info exists pin($net)] ? $pin($net) : "$ota.$net"}]
-                    }
-                }
-                lappend entries [list [cell_for $model $w $l $fingers] $model $w $l {*}$nets $side $fingers]
-            }
-        }
-        lappend resolved $entries
-    }
-    return $resolved
-}
-
-# Orders a channel's nets so that a quiet net (a rail, a tail or a bias
-# line) lies between any two signal nets, which keeps the antiphase drains of
-# a pair from coupling.
-proc interleave {nets} {
-    global quiet
-    set signals {}
-    set others {}
-    foreach net $nets {
-        if {[lindex [split $net .] end] in $quiet} { lappend others $net } else { lappend signals $net }
-    }
-    set order {}
-    while {[llength $signals] || [llength $others]} {
-        if {[llength $signals]} {
-            lappend order [lindex $signals 0]
-            set signals [lrange $signals 1 end]
-        }
-        if {[llength $others]} {
-            lappend order [lindex $others 0]
-            set others [lrange $others 1 end]
-        }
-    }
-    return $order
-}
-
-# size of a cell as Magic bounds it, um
-proc measure {cell} {
-    global size_of
-    if {![info exists size_of($cell)]} {
-        box 0 0 0 0
-        getcell $cell child 0 0
-        lassign [box values] x1 y1 x2 y2
-        delete
-        set unit [expr {[cif scale out] * 1.0}]
-        set size_of($cell) [list [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}] \
-            [expr {$y1 * $unit}] [expr {$y2 * $unit}]]
-    }
-    return $size_of($cell)
-}
-
-# ----------------------------------------------------------------------------
-# One OTA inside its guard ring
-# ----------------------------------------------------------------------------
-
-# Each row has a channel of m2 tracks below it for sources and drains, and
-# one above it for gates. Terminals drop to their track in m1. A net used in
-# more than one channel, or a pin, gets an m1 trunk in the margin on the side
-# of its devices, which keeps the tracks of each half short. Returns the
-# ring's box and the x of each pin's trunk.
-
-proc ota {name x0 y0} {
-    global pitch device_gap row_gap ring_gap well_gap wire pins
-    set entries [resolve $name]
-    set nrows [llength $entries]
-    set pin_nets [dict values $pins($name)]
-
-    # row widths
-    set width 0
-    for {set r 0} {$r < $nrows} {incr r} {
-        array unset span_of
-        array set span_of {L 0 R 0 C 0}
-        foreach entry [lindex $entries $r] {
-            lassign [measure [lindex $entry 0]] cw ch
-            set side [lindex $entry 7]
-            set span_of($side) [expr {$span_of($side) + $cw + $device_gap}]
-        }
-        set spans($r) [array get span_of]
-        set total [expr {$span_of(L) + $span_of(C) + $span_of(R)}]
-        set width [expr {max($width, $total - $device_gap)}]
-    }
-
-    # device centres from the rows' left edge, and the channels' nets
-    set parts {}
-    set hits {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        array set span_of $spans($r)
-        array set next [list L 0 R [expr {$width - $span_of(R) + $device_gap}] \
-            C [expr {($width - $span_of(C) + $device_gap) / 2.0}]]
-        set sd {}
-        set gates {}
-        set centres {}
-        foreach entry [lindex $entries $r] {
-            lassign $entry cell model w l drain gate source side fingers
-            lassign [measure $cell] cw ch
-            set cx [ongrid [expr {$next($side) + $cw / 2.0}]]
-            set next($side) [expr {$next($side) + $cw + $device_gap}]
-            lappend centres $cx
-            foreach dx [stripes $l $fingers] net [lrepeat [expr {$fingers / 2 + 1}] $source $drain] {
-                if {$dx eq ""} { break }
-                if {$net ni $sd} { lappend sd $net }
-                dict lappend hits $net [expr {$cx + $dx}]
-            }
-            if {$gate ni $gates} { lappend gates $gate }
-            dict lappend hits $gate $cx
-            if {[string match n* $model]} { set last_n $r }
-        }
-        set centre($r) $centres
-        lappend parts [interleave $sd] [interleave $gates]
-    }
-
-    # trunks, each on the side of its devices' mean, pins outermost
-    set trunks $pin_nets
-    foreach part $parts {
-        foreach net $part {
-            if {$net in $trunks} { continue }
-            set uses 0
-            foreach other $parts { if {$net in $other} { incr uses } }
-            if {$uses > 1} { lappend trunks $net }
-        }
-    }
-    set left {}
-    set right {}
-    foreach net $trunks {
-        set xs [dict get $hits $net]
-        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        if {$mean < $width / 2.0} { lappend left $net } else { set right [linsert $right 0 $net] }
-    }
-    set trunk_x {}
-    set x [expr {$x0 + $ring_gap}]
-    foreach net $left {
-        dict set trunk_x $net $x
-        set x [expr {$x + $pitch}]
-    }
-    set rows_x [expr {$x + $well_gap}]
-    set x [expr {$rows_x + $width + $well_gap + $pitch}]
-    foreach net $right {
-        dict set trunk_x $net $x
-        set x [expr {$x + $pitch}]
-    }
-    set right_edge [expr {max($x - $pitch + $ring_gap, $rows_x + $width + 2 * $ring_gap)}]
-
-    # tracks and rows from the bottom up
-    set y [expr {$y0 + $ring_gap}]
-    set part_y {}
-    set strips {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        if {$r == $last_n + 1} {
-            set y [expr {$y + $well_gap}]
-            set well_y $y
-            set y [expr {$y + $well_gap}]
-        } elseif {$r > 0} {
-            set y [expr {$y + $well_gap / 2.0}]
-            lappend strips [list $y [expr {$r > $last_n}]]
-            set y [expr {$y + $well_gap / 2.0}]
-        }
-        set tracks {}
-        foreach net [lindex $parts [expr {2 * $r}]] {
-            dict set tracks $net $y
-            set y [expr {$y + $pitch}]
-        }
-        lappend part_y $tracks
-        set row_y($r) [expr {$y - $pitch / 2.0 + $row_gap}]
-        set height 0
-        foreach entry [lindex $entries $r] {
-            lassign [measure [lindex $entry 0]] w h
-            set height [expr {max($height, $h)}]
-        }
-        set y [expr {$row_y($r) + $height + $row_gap + $pitch / 2.0}]
-        set tracks {}
-        foreach net [lindex $parts [expr {2 * $r + 1}]] {
-            dict set tracks $net $y
-            set y [expr {$y + $pitch}]
-        }
-        lappend part_y $tracks
-    }
-    set top [expr {$y - $pitch + 2 * $ring_gap}]
-
-    # devices and their drops
-    set vias {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        set sd [lindex $part_y [expr {2 * $r}]]
-        set gates [lindex $part_y [expr {2 * $r + 1}]]
-        foreach entry [lindex $entries $r] cx $centre($r) {
-            lassign $entry cell model w l drain gate source side fingers
-            lassign [measure $cell] cw ch low high
-            set ox [ongrid [expr {$rows_x + $cx}]]
-            set oy [ongrid [expr {$row_y($r) - $low}]]
-            box [um $ox] [um $oy] [um $ox] [um $oy]
-            getcell $cell child 0 0
-            foreach dx [stripes $l $fingers] net [lrepeat [expr {$fingers / 2 + 1}] $source $drain] {
-                if {$dx eq ""} { break }
-                set tx [ongrid [expr {$ox + $dx}]]
-                set ty [dict get $sd $net]
-                vwire $tx $ty [expr {$oy - $wire / 2.0}]
-                lappend vias [list [expr {2 * $r}] $net $tx]
-            }
-
-            # one gate contact a finger, strapped in m1
-            set gy [expr {$oy + $high - 0.105}]
-            if {$fingers > 1} {
-                set reach [expr {($fingers - 1) / 2.0 * ($l + 0.29)}]
-                rect m1 [expr {$ox - $reach}] [expr {$gy - $wire / 2.0}] [expr {$ox + $reach}] [expr {$gy + $wire / 2.0}]
-            }
-            set ty [dict get $gates $gate]
-            vwire $ox $gy $ty
-            lappend vias [list [expr {2 * $r + 1}] $gate $ox]
-        }
-    }
-
-    # tracks
-    set xs {}
-    set span {}
-    foreach via $vias {
-        lassign $via part net x
-        dict lappend xs "$part $net" $x
-    }
-    dict for {key list} $xs {
-        lassign $key part net
-        set y [dict get [lindex $part_y $part] $net]
-        if {[dict exists $trunk_x $net]} {
-            lappend list [dict get $trunk_x $net]
-            dict lappend span $net $y
-        }
-        set list [lsort -real -unique $list]
-        hwire $y [lindex $list 0] [lindex $list end]
-        foreach x $list { via1 $x $y }
-    }
-
-    # trunks, pins run on down through the ring
-    dict for {net x} $trunk_x {
-        set ys [lsort -real [dict get $span $net]]
-        set low [expr {$net in $pin_nets ? $y0 - 0.5 : [lindex $ys 0]}]
-        vwire $x $low [lindex $ys end]
-    }
-
-    # guard ring, and the well with its own tap ring
-    ring $x0 $y0 $right_edge $top psc psd
-    set vss_x [dict get $trunk_x vss]
-    mcon $vss_x $y0
-    set well_x [expr {$rows_x - $well_gap / 2.0}]
-    set well_right [expr {$rows_x + $width + $well_gap / 2.0}]
-    set well_top [expr {$top - 2 * $ring_gap + $well_gap / 2.0}]
-    ring $well_x $well_y $well_right $well_top nsc nsd
-    rect nwell [expr {$well_x - 0.5}] [expr {$well_y - 0.5}] [expr {$well_right + 0.5}] [expr {$well_top + 0.5}]
-    foreach strip $strips {
-        lassign $strip y in_well
-        if {$in_well} {
-            strip $well_x $well_right $y nsc nsd
-        } else {
-            strip $x0 $right_edge $y psc psd
-            if {$y > [lindex [dict get $span vss] 0]} { mcon $vss_x $y }
-        }
-    }
-    set tie_x [expr {[dict get $trunk_x vdd] < $rows_x ? $well_x : $well_right}]
-    for {set part [expr {2 * ($last_n + 1)}]} {$part < [llength $part_y]} {incr part} {
-        set tracks [lindex $part_y $part]
-        if {[dict exists $tracks vdd]} {
-            mcon $tie_x [dict get $tracks vdd]
-            via1 $tie_x [dict get $tracks vdd]
-        }
-    }
-
-    set result [dict create box [list $x0 $y0 $right_edge $top]]
-    foreach net $pin_nets { dict set result trunk $net [dict get $trunk_x $net] }
-    return $result
-}
+source [file join [file dirname [info script]] units.tcl]
 
 # ----------------------------------------------------------------------------
 # Cell
@@ -590,8 +49,8 @@ snap internal
 foreach ota {diso sido} { resolve $ota }
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $mim_size l $mim_size nx 1 ny 1]
-set series [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
-    w 5.73 l $series_length nx $series_units guard 0]
+set shunt [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w 0.35 l $shunt_length nx $shunt_units guard 0]
 
 load ind_float
 select top cell
@@ -603,168 +62,61 @@ lassign [dict get $diso box] x1 y1 x2 y2
 set sido [ota sido [expr {$x2 + $ota_gap}] 0]
 lassign [dict get $sido box] x3 y3 x4 y4
 
-# ----------------------------------------------------------------------------
-# Pin tracks under the two OTAs
-# ----------------------------------------------------------------------------
+# pin tracks under the two OTAs
+set track_y [pin_tracks {vss vdd ibz ibx z vcm p n} [list $diso $sido] {z}]
 
-set order {vss vdd ibz ibx z vcm p n}
-set y [expr {-1.0}]
-foreach net $order {
-    set track_y($net) $y
-    set y [expr {$y - $pitch}]
-}
-foreach net $order {
-    set xs {}
-    foreach ota [list $diso $sido] {
-        if {[dict exists $ota trunk $net]} {
-            set x [dict get $ota trunk $net]
-            vwire $x $track_y($net) -0.5
-            via1 $x $track_y($net)
-            lappend xs $x
-        }
-    }
-    set xs [lsort -real $xs]
-    hwire $track_y($net) [lindex $xs 0] [lindex $xs end]
-    if {$net ni {z}} {
-        label_port $net m2 [lindex $xs 0] $track_y($net)
-    }
-}
-
-# ----------------------------------------------------------------------------
 # CL2 over the OTAs
-# ----------------------------------------------------------------------------
-
-box 0 0 0 0
-getcell $mim child 0 0
-lassign [box values] m1x m1y m2x m2y
-delete
-set unit [expr {[cif scale out] * 1.0}]
-set mim_w [expr {($m2x - $m1x) * $unit}]
-set mim_h [expr {($m2y - $m1y) * $unit}]
-set pitch_x [expr {$mim_w + $mim_gap}]
-set pitch_y [expr {$mim_h + $mim_gap}]
-set array_y [ongrid [expr {$track_y(vss) + 1.0}]]
-
-# The generator brings each bottom plate up to a strip of m4 at the unit's
-# right edge, so the top plate's m4 sits 0.73 um left of centre and straps
-# never cross that strip.
-set plate_dx -0.73
-
-# units, with a strap of m4 to the unit below
-set top_row 0
-foreach {column row} $mim_slots {
-    set cx($column,$row) [ongrid [expr {$x1 + $column * $pitch_x + $mim_w / 2.0}]]
-    set cy($column,$row) [ongrid [expr {$array_y + $row * $pitch_y + $mim_h / 2.0}]]
-    set top_row [expr {max($top_row, $row)}]
-}
-foreach {column row} $mim_slots {
-    set x $cx($column,$row)
-    set y $cy($column,$row)
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $mim child 0 0
-    rect m3 [expr {$x - $pitch_x / 2.0}] [expr {$y - $pitch_y / 2.0}] [expr {$x + $pitch_x / 2.0}] [expr {$y + $pitch_y / 2.0}]
-    set px [expr {$x + $plate_dx}]
-    if {[info exists cy($column,[expr {$row - 1}])]} {
-        rect m4 [expr {$px - 3}] [expr {$y - $pitch_y}] [expr {$px + 3}] $y
-    }
-}
-
-# bottom plates down to the vss track under the lowest row
-set plane_left [expr {$x4}]
-set plane_right [expr {$x1}]
-foreach {column row} $mim_slots {
-    if {$row > 0} { continue }
-    set x $cx($column,$row)
-    rect m3 [expr {$x - $pitch_x / 2.0}] [expr {$track_y(vss) - 0.3}] [expr {$x + $pitch_x / 2.0}] $cy($column,$row)
-    set plane_left [expr {min($plane_left, $x - $pitch_x / 2.0)}]
-    set plane_right [expr {max($plane_right, $x + $pitch_x / 2.0)}]
-}
-set vss_lo [expr {min([dict get $diso trunk vss], $plane_left + 1.0)}]
-set vss_hi [expr {max([dict get $sido trunk vss], $plane_right - 1.0)}]
-hwire $track_y(vss) $vss_lo $vss_hi
 set vss_trunks [list [dict get $diso trunk vss] [dict get $sido trunk vss]]
-for {set x [expr {$plane_left + 1.0}]} {$x < $plane_right - 1.0} {set x [expr {$x + 10.0}]} {
-    set clear 1
-    foreach trunk $vss_trunks { if {abs($x - $trunk) < 1.0} { set clear 0 } }
-    if {$clear} { via2 $x $track_y(vss) }
-}
-
-# Top plates join on a bus of m4 under the lowest row, over the bottom
-# plates, and on a second bus over the highest row. Each bus keeps 0.3 um
-# from the units' bottom plate strips.
-set low_bus [list [expr {$array_y - 0.9}] [expr {$array_y - 0.3}]]
-set high_bus [list [expr {$array_y + $top_row * $pitch_y + $mim_h + 0.3}] [expr {$array_y + $top_row * $pitch_y + $mim_h + 1.3}]]
-set low_left {}
-set low_right {}
-set high_left {}
-set high_right {}
-foreach {column row} $mim_slots {
-    set px [expr {$cx($column,$row) + $plate_dx}]
-    if {$row == 0} {
-        rect m4 [expr {$px - 3}] [lindex $low_bus 0] [expr {$px + 3}] $cy($column,$row)
-        lappend low_left [expr {$px - 3}]
-        lappend low_right [expr {$px + 3}]
-    }
-    if {$row == $top_row} {
-        rect m4 [expr {$px - 3}] $cy($column,$row) [expr {$px + 3}] [lindex $high_bus 1]
-        lappend high_left [expr {$px - 3}]
-        lappend high_right [expr {$px + 3}]
-    }
-}
-rect m4 [tcl::mathfunc::min {*}$low_left] [lindex $low_bus 0] [tcl::mathfunc::max {*}$low_right] [lindex $low_bus 1]
+set bus [mim_array $mim $x1 $mim_slots [dict get $track_y vss] $vss_trunks]
 
 # ----------------------------------------------------------------------------
-# Series resistor between z and the top plates
+# Top plates to z
 # ----------------------------------------------------------------------------
 
-# The units sit just above the ring of ota_sido, left of its z trunk. The
-# trunk runs on up to the lower heads, and the upper heads rise in m4 to the
-# high bus, so the top plates reach z through the resistor only.
-box 0 0 0 0
-getcell $series child 0 0
-lassign [box values] r1x r1y r2x r2y
-delete
-set series_w [expr {($r2x - $r1x) * $unit}]
-set series_h [expr {($r2y - $r1y) * $unit}]
+# The z trunk of ota_sido runs on up past its ring, where a via stack takes
+# it to m4 and a strap up to the top plates' bus.
 set z_x [dict get $sido trunk z]
-set series_x [ongrid [expr {$z_x - 1.5 - $series_w / 2.0}]]
-set series_y [ongrid [expr {$y4 + 1.5 + $series_h / 2.0}]]
-box [um $series_x] [um $series_y] [um $series_x] [um $series_y]
-getcell $series child 0 0
+set tie_y [expr {$y4 + 1.5}]
+vwire $z_x 0 $tie_y
+via1 $z_x $tie_y
+via2 $z_x $tie_y
+via3 $z_x $tie_y
+lassign [dict get $bus y] bus_low bus_high
+lassign [dict get $bus x] bus_left bus_right
+rect m4 [expr {$z_x - 1.5}] [expr {$tie_y - 0.25}] [expr {$z_x + 1.5}] $bus_high
+rect m4 $bus_left $bus_low [expr {$z_x + 1.5}] $bus_high
 
-# head centres, one body and the kit's 0.48 um gap apart
+# ----------------------------------------------------------------------------
+# Shunt resistor
+# ----------------------------------------------------------------------------
+
+# The units are joined head to head in m1, top and bottom in turn, so both
+# ends of the chain sit at the bottom: the first on the z track, the last on
+# the vss track. Heads are 0.83 um apart and reach 2.05 um past the body.
+lassign [measure $shunt] shunt_w shunt_h
+set shunt_x [ongrid [expr {$x4 + $ota_gap + $shunt_w / 2.0}]]
+set shunt_y [ongrid [expr {0.5 + $shunt_h / 2.0}]]
+box [um $shunt_x] [um $shunt_y] [um $shunt_x] [um $shunt_y]
+getcell $shunt child 0 0
+
 set heads {}
-for {set k 0} {$k < $series_units} {incr k} {
-    lappend heads [expr {$series_x + ($k - ($series_units - 1) / 2.0) * 6.21}]
+for {set k 0} {$k < $shunt_units} {incr k} {
+    lappend heads [expr {$shunt_x + ($k - ($shunt_units - 1) / 2.0) * 0.83}]
 }
-set head_left [expr {[lindex $heads 0] - 2.6}]
-set head_right [expr {[lindex $heads end] + 2.6}]
-set head_dy 1.5
+set head_top [expr {$shunt_y + $shunt_length / 2.0 + 1.0}]
+set head_bottom [expr {$shunt_y - $shunt_length / 2.0 - 1.0}]
+for {set k 0} {$k < $shunt_units - 1} {incr k} {
+    set y [expr {$k % 2 ? $head_bottom : $head_top}]
+    rect m1 [expr {[lindex $heads $k] - 0.125}] [expr {$y - 0.2}] [expr {[lindex $heads [expr {$k + 1}]] + 0.125}] [expr {$y + 0.2}]
+}
 
-# lower heads to the z trunk
-set low_y [expr {$series_y - $head_dy}]
-rect m2 $head_left [expr {$low_y - 0.3}] [expr {$z_x + 0.16}] [expr {$low_y + 0.3}]
-foreach x $heads {
-    foreach dx {-1.8 0 1.8} { via1 [expr {$x + $dx}] $low_y }
+# chain ends down to their tracks
+foreach net {z vss} x [list [lindex $heads 0] [lindex $heads end]] {
+    set ty [dict get $track_y $net]
+    vwire $x $ty $head_bottom
+    via1 $x $ty
+    hwire $ty [dict get $sido trunk $net] $x
 }
-via1 $z_x $low_y
-vwire $z_x 0 $low_y
-
-# upper heads to the high bus
-set high_y [expr {$series_y + $head_dy}]
-foreach layer {m2 m3 m4} {
-    rect $layer $head_left [expr {$high_y - 0.5}] $head_right [expr {$high_y + 0.5}]
-}
-foreach x $heads {
-    foreach dx {-1.8 0 1.8} {
-        via1 [expr {$x + $dx}] $high_y
-        via2 [expr {$x + $dx - 0.5}] $high_y
-        via3 [expr {$x + $dx + 0.5}] $high_y
-    }
-}
-rect m4 [expr {$series_x - 1.5}] $high_y [expr {$series_x + 1.5}] [lindex $high_bus 1]
-lappend high_right [expr {$series_x + 1.5}]
-rect m4 [tcl::mathfunc::min {*}$high_left] [lindex $high_bus 0] [tcl::mathfunc::max {*}$high_right] [lindex $high_bus 1]
 
 # ----------------------------------------------------------------------------
 # Output

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # picture.py
-# Datasheet picture of the drawn floating inductor
+# Datasheet picture of a drawn inductor
 # ----------------------------------------------------------------------------
 
 import argparse

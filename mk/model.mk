@@ -23,24 +23,35 @@ signoff: $(MODEL_OSDI)
 
 SWEEPS        := build/runs/model_sweeps
 SWEEP_CONFIG  := build/model/sweeps.toml
-CODE_CORNERS  := tt_27_180,ss_27_180,ff_27_180
-PVT_CORNERS   := $(shell for p in tt ss ff; do for t in m40 27 105; do for v in 162 180 198; do \
-                     printf '%s_%s_%s,' $$p $$t $$v; done; done; done | sed 's/,$$//')
+SWEEP_TABLES  := build/model/sweeps
+PROCESSES     := tt_27_180,ss_27_180,ff_27_180
 IM3_CORNERS   := tt_27_180,ss_m40_162,ff_105_198
 
-.PHONY: model-sweeps
+.PHONY: model-sweeps model-pvt model-drift
 
-# passband and rejections over the codes and over temperature and supply,
-# IM3 over tone amplitude and spacing; tables in build/model/sweeps
-model-sweeps: $(MODEL_OSDI) netlist layout
+$(SWEEP_CONFIG): tonepass/modelsweep.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m tonepass.modelsweep config > $@
+
+# the model at nine points of temperature and supply, at the code that each
+# process chose at 27 C and 1.8 V
+model-pvt: $(MODEL_OSDI) $(SWEEP_CONFIG) netlist extracted
 	@mkdir -p $(SWEEPS)
-	$(PYTHON) -m tonepass.modelsweep config > $(SWEEP_CONFIG)
-	set -o pipefail; signoff sim $(SWEEP_CONFIG) model_codes --corner $(CODE_CORNERS) --samples 0 -j $(JOBS) \
-	    --out $(SWEEPS)/codes | tee $(SWEEPS)/codes.log
-	set -o pipefail; signoff sim $(SWEEP_CONFIG) model_pvt --corner $(PVT_CORNERS) --samples 0 -j $(JOBS) \
+	set -o pipefail; signoff sim $(SWEEP_CONFIG) model_pvt --corner $(PROCESSES) --samples 0 -j $(JOBS) \
 	    --out $(SWEEPS)/pvt | tee $(SWEEPS)/pvt.log
+
+# the model's fixed-code drift beside the transistors' drift bench
+model-drift: model-pvt drift
+	$(PYTHON) -m tonepass.modelsweep drift $(SWEEPS)/pvt/spec/model_pvt $(RUNS)/drift/spec/drift \
+	    $(SWEEP_TABLES)/drift.csv
+
+# passband and rejections over the codes, IM3 over tone amplitude and
+# spacing; tables in build/model/sweeps
+model-sweeps: model-drift
+	set -o pipefail; signoff sim $(SWEEP_CONFIG) model_codes --corner $(PROCESSES) --samples 0 -j $(JOBS) \
+	    --out $(SWEEPS)/codes | tee $(SWEEPS)/codes.log
 	set -o pipefail; signoff sim $(SWEEP_CONFIG) model_im3 --corner $(IM3_CORNERS) --samples 0 -j $(JOBS) \
 	    --out $(SWEEPS)/im3 | tee $(SWEEPS)/im3.log
 	mkdir -p $(SWEEPS)/all && for bench in codes pvt im3; do \
 	    ln -sfn ../$$bench/spec/model_$$bench $(SWEEPS)/all/model_$$bench; done
-	$(PYTHON) -m tonepass.modelsweep tables $(SWEEPS)/all build/model/sweeps
+	$(PYTHON) -m tonepass.modelsweep tables $(SWEEPS)/all $(SWEEP_TABLES)

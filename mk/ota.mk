@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # ota.mk
-# Block benches of the transconductors and inductors
+# Block benches of the transconductors
 # ----------------------------------------------------------------------------
 
-OTA_NETLISTS := build/netlist/ota_diso.spice build/netlist/ota_sido.spice
-
-.PHONY: ota-diso ota-sido ota-inductor ota-benches
+.PHONY: ota-diso ota-sido ota-benches
 
 # ----------------------------------------------------------------------------
 # Benches, each at tt, slow and fast
@@ -17,7 +15,4 @@ ota-diso: build/netlist/ota_diso.spice
 ota-sido: build/netlist/ota_sido.spice
 	$(call at_corners,ota_sido,ota)
 
-ota-inductor: $(OTA_NETLISTS)
-	$(call at_corners,inductor,ota)
-
-ota-benches: ota-diso ota-sido ota-inductor
+ota-benches: ota-diso ota-sido

@@ -5,15 +5,17 @@
 
 // Every stage is a transconductor i = g (v - tau dv/dt) + k3 v^3, where tau is
 // its excess delay and k3 its third-order term, with the conductance and
-// capacitance that it adds to each of its nodes. Each inductor is a VDTA and
-// its capacitor, L = cz / (gx gz): gz charges cz from the ladder, gx feeds the
-// capacitor voltage back. Every transconductor senses its input against VCM
-// and drives its output from the supplies, which are the model's ground. A
-// fourth terminal for the ground was tried and gave a wrong stopband through
-// OpenVAF and ngspice, so the ground is implicit. VCM is the reference's output, so
-// the gate capacitance that couples each node to it lets the signal reach
-// VCM and, through the grounded inductors, the stopband. The buffer is linear.
-// Values come from the block benches at one corner and trim code.
+// capacitance that it adds to each of its nodes. IN reaches Gin's gates (g)
+// through Cin, with Cdiv to the supplies and Rin to VCM. Each inductor is a
+// VDTA and its capacitor, L = cz / (gx gz): gz charges cz from the ladder, gx
+// feeds the capacitor voltage back. Every transconductor senses its input
+// against VCM and drives its output from the supplies, which are the model's
+// ground. A fourth terminal for the ground was tried and gave a wrong stopband
+// through OpenVAF and ngspice, so the ground is implicit. VCM is the
+// reference's output, so the gate capacitance that couples each node to it lets
+// the signal reach VCM and, through the grounded inductors, the stopband. The
+// buffer is linear. Values come from the block benches at one corner and trim
+// code.
 
 `include "disciplines.vams"
 
@@ -23,7 +25,7 @@
 module tonepass_model(in, out, vcm);
     inout in, out, vcm;
     electrical in, out, vcm;
-    electrical n1, nm, n3;
+    electrical g, n1, nm, n3;
     electrical z1, z2, z3;
     electrical zc1, zc2, zc3;
 
@@ -31,11 +33,17 @@ module tonepass_model(in, out, vcm);
     // Source end
     // ------------------------------------------------------------------------
 
-    // Gin, into n1 from IN
-    parameter real gin   = 132e-6;
+    // input network: Cin from IN to g, Cdiv from g, Rin from g to VCM, IN's stray
+    parameter real cin   = 2e-12 from (0:inf);
+    parameter real cdiv  = 1.6e-12;
+    parameter real rin   = 2.5e6 from (0:inf);
+    parameter real ciin  = 0;
+
+    // Gin, every copy together, into n1 from g, with its gate capacitance on g
+    parameter real gin   = 264e-6;
     parameter real tin   = 0;
     parameter real k3in  = 0;
-    parameter real ciin  = 0;
+    parameter real cgin  = 0;
     parameter real goin  = 0;
     parameter real coin  = 0;
 
@@ -126,6 +134,7 @@ module tonepass_model(in, out, vcm);
 
     // gate capacitance from each node to VCM
     parameter real cvin  = 0;
+    parameter real cvg   = 0;
     parameter real cv1   = 0;
     parameter real cvm   = 0;
     parameter real cv3   = 0;
@@ -133,12 +142,13 @@ module tonepass_model(in, out, vcm);
     parameter real cvz2  = 0;
     parameter real cvz3  = 0;
 
-    real vin, v1, vm, v3, vz1, vz2, vz3, vl2, vgs;
-    real g1, gm, g3, gz1v, gz2v, gz3v;
+    real vin, vg, v1, vm, v3, vz1, vz2, vz3, vl2, vgs;
+    real gg, g1, gm, g3, gz1v, gz2v, gz3v;
 
     analog begin
         // inputs against VCM
         vin = V(in, vcm);
+        vg  = V(g, vcm);
         v1  = V(n1, vcm);
         vm  = V(nm, vcm);
         v3  = V(n3, vcm);
@@ -149,6 +159,7 @@ module tonepass_model(in, out, vcm);
         vgs = V(n3, out);
 
         // node voltages against the supplies
+        gg   = V(g);
         g1   = V(n1);
         gm   = V(nm);
         g3   = V(n3);
@@ -159,6 +170,7 @@ module tonepass_model(in, out, vcm);
         // reference
         I(vcm) <+ gvcm * V(vcm) + cvcm * ddt(V(vcm));
         I(in, vcm)  <+ cvin * ddt(vin);
+        I(g, vcm)   <+ cvg * ddt(vg);
         I(n1, vcm)  <+ cv1 * ddt(v1);
         I(nm, vcm)  <+ cvm * ddt(vm);
         I(n3, vcm)  <+ cv3 * ddt(v3);
@@ -166,9 +178,15 @@ module tonepass_model(in, out, vcm);
         I(z2, vcm)  <+ cvz2 * ddt(vz2);
         I(z3, vcm)  <+ cvz3 * ddt(vz3);
 
+        // input network
+        I(in)      <+ ciin * ddt(V(in));
+        I(in, g)   <+ cin * ddt(V(in, g));
+        I(g)       <+ cdiv * ddt(gg);
+        I(g, vcm)  <+ vg / rin;
+
         // Gin and Gs
-        I(in) <+ ciin * ddt(V(in));
-        I(n1) <+ -(gin * (vin - tin * ddt(vin)) + k3in * pow(vin, 3));
+        I(g)  <+ cgin * ddt(gg);
+        I(n1) <+ -(gin * (vg - tin * ddt(vg)) + k3in * pow(vg, 3));
         I(n1) <+ goin * g1 + coin * ddt(g1);
         I(n1) <+ gs * v1 + k3s * pow(v1, 3) + cs * ddt(g1);
 

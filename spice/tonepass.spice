@@ -3,9 +3,6 @@
 * Sixth-order VDTA ladder band-pass filter, top level
 * ----------------------------------------------------------------------------
 
-.include vdta.spice
-.include ind_ground.spice
-
 .subckt tonepass vdd vss in out vcm trim3 trim2 trim1 trim0
 
 * ----------------------------------------------------------------------------
@@ -14,22 +11,32 @@
 
 xcore   iref vdd vss                                     bias_core
 xtrim   iref trim3 trim2 trim1 trim0
-+       ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x ib_l3z ib_l3x ib_buf
++       ib_vcm ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x ib_l3z ib_l3x ib_buf
 +       vdd vss                                          bias_trim
-xvcm    vcm vdd vss                                      vcm_ref
+xvcm    vcm ib_vcm vdd vss                               vcm_ref
 
 * ----------------------------------------------------------------------------
 * Source end
 * ----------------------------------------------------------------------------
 
-* Gin, about 132 uS, makes up the buffer's loss and the stronger Gs. Gs, about
-* 123 uS against Gl's 100 uS, flattens the passband. A stronger Gl would too,
-* but it sets the current in L2 and with it the IM3.
-xgin    in vcm n1 ib_gin vdd vss                         ota_diso
+* Gin, about 132 uS at the source, makes up the buffer's loss and the stronger
+* Gs. Gs, about 123 uS against Gl's 100 uS, flattens the passband. A stronger
+* Gl would too, but it sets the current in L2 and with it the IM3.
+*
+* IN is AC-coupled, so the source may sit anywhere within 0.3 V of VCM. Cin
+* and Cdiv halve the swing at Gin's gates, which keeps a 250 mVpp blocker
+* inside Gin's linear range, and two Gin copies make up the gain. Rin with the
+* divider's 3.6 pF puts the corner near 18 kHz.
+xcin    gin in  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcdiv   gin vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xrin    gin vcm vss sky130_fd_pr__res_high_po w=0.35 l=2700
+xgina   gin vcm n1 ib_gin vdd vss                        ota_diso
+xginb   gin vcm n1 ib_gin vdd vss                        ota_diso
 xgs     vcm n1 n1 ib_gs vdd vss                          ota_diso
 cwn1    n1 vss  20f
 
-* C1, 80.4 pF less about 1 pF of node parasitics
+* C1, 80.4 pF less about 1 pF of node parasitics. The inductors are drawn
+* cells, so signoff supplies them with the leaf cells.
 xc1a    n1 vss  sky130_fd_pr__cap_mim_m3_1 w=97.7 l=97.7
 xc1b    n1 vss  sky130_fd_pr__cap_mim_m3_1 w=97.7 l=97.7
 xc1c    n1 vss  sky130_fd_pr__cap_mim_m3_1 w=97.7 l=97.7
@@ -40,7 +47,6 @@ xl1     n1 ib_l1z ib_l1x vcm vdd vss                     ind_ground
 * Series branch
 * ----------------------------------------------------------------------------
 
-* ind_float is a drawn cell, so signoff supplies it with the leaf cells
 xl2     n1 nm ib_l2z ib_l2x vcm vdd vss                  ind_float
 
 * C2, 6.4 pF with its bottom plate on n3 to keep nm light

@@ -10,8 +10,8 @@ import pytest
 from scipy import signal
 
 from tonepass.measure import (MeasureError, average, im3_dbc, integrated_noise, nearest_code, passband,
-                              read_wrdata, ringdown_db, search_code, settle_time, tone, trim_residual_pct,
-                              trim_span, worst)
+                              read_wrdata, ringdown_db, search_code, settle_time, spread_pct,
+                              supply_rejection_db, tone, trim_residual_pct, trim_span, worst)
 
 # ----------------------------------------------------------------------------
 # Reference responses
@@ -198,6 +198,51 @@ def test_passband_lobe_more_than_3_db_down(first, second):
     centre = 0.9e6 if first == 0 else 1.1e6
     assert band.low < centre < band.high
     assert band.high / band.low < 1.2
+
+
+# A response that is piecewise linear in dB against log frequency, sampled at
+# its knots and between them, has exact edges, centre, gain and ripple.
+KNOTS = (0.2e6, 0.5e6, 0.85e6, 0.92e6, 1.0e6, 1.08e6, 1.17e6, 2e6, 5e6)
+
+
+def knotted(lobes, dips):
+    first, middle, last = lobes
+    levels = (-60.0, -30.0, first, dips[0], middle, dips[1], last, -30.0, -60.0)
+    freq = np.union1d(np.geomspace(KNOTS[0], KNOTS[-1], 1501), KNOTS)
+    return freq, 10 ** (np.interp(np.log(freq), np.log(KNOTS), levels) / 20), levels
+
+
+def knotted_answers(levels):
+    logk = np.log(KNOTS)
+    peak = max(levels)
+    threshold = peak - 3
+    low = math.exp(np.interp(threshold, [levels[1], levels[2]], logk[1:3]))
+    high = math.exp(np.interp(threshold, [levels[7], levels[6]], [logk[7], logk[6]]))
+    f0 = math.sqrt(low * high)
+    return f0, float(np.interp(math.log(f0), logk, levels)), peak - min(levels[3], levels[5])
+
+
+@pytest.mark.parametrize("dips", [(-0.4, -1.2), (-1.2, -0.4)], ids=["deeper above", "deeper below"])
+def test_passband_ripple_of_unequal_dips(dips):
+    freq, response, levels = knotted((-0.2, 0.0, -0.3), dips)
+    band = passband(freq, response)
+    f0, gain_db, ripple_db = knotted_answers(levels)
+    assert ripple_db == pytest.approx(1.2)
+    assert band.ripple_db == pytest.approx(ripple_db, abs=1e-9)
+    assert band.f0 == pytest.approx(f0, rel=1e-9)
+    assert band.gain_db == pytest.approx(gain_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("lobes", [(0.0, -0.5, -1.0), (-1.0, -0.5, 0.0)], ids=["peak below", "peak above"])
+def test_passband_gain_at_the_centre_not_the_peak(lobes):
+    freq, response, levels = knotted(lobes, (-0.8, -1.1))
+    band = passband(freq, response)
+    f0, gain_db, ripple_db = knotted_answers(levels)
+    assert band.peak_db == pytest.approx(0.0, abs=1e-9)
+    assert gain_db < -0.5
+    assert band.gain_db == pytest.approx(gain_db, abs=1e-9)
+    assert band.f0 == pytest.approx(f0, rel=1e-9)
+    assert band.ripple_db == pytest.approx(ripple_db, abs=1e-9)
 
 
 def test_passband_ripple_garbled():
@@ -633,3 +678,55 @@ def test_worst_bad_input():
         worst([1.0, float("nan")], maximum=2)
     with pytest.raises(MeasureError):
         worst([1.0, 2.0])
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection and drift
+# ----------------------------------------------------------------------------
+
+NOISE_BAND = np.linspace(0.5e6, 2e6, 151)
+
+
+@pytest.mark.parametrize("peak_at", [0.5e6, 1.3e6, 2e6], ids=["band start", "inside", "band end"])
+def test_supply_rejection_takes_the_worst_point(peak_at):
+    supply = np.where(np.isclose(NOISE_BAND, peak_at), 0.1, 0.01) * np.exp(0.7j)
+    assert supply_rejection_db(NOISE_BAND, supply, -6.0) == pytest.approx(-6.0 + 20.0, abs=1e-9)
+
+
+def test_supply_rejection_of_a_slope():
+    # the worst point of a rising slope is its end at 2 MHz, past the last sample
+    freq = np.geomspace(0.4e6, 2.5e6, 41)
+    assert supply_rejection_db(freq, freq / 1e7, 0.0) == pytest.approx(-20 * math.log10(0.2), abs=0.01)
+
+
+@pytest.mark.parametrize("freq, supply, problem", [
+    (NOISE_BAND[10:], np.ones(141), "outside the data"),
+    (NOISE_BAND, np.zeros(151), "zero"),
+    (NOISE_BAND, np.r_[np.ones(150), np.nan], "NaN"),
+    (NOISE_BAND, np.ones(150), "against")],
+    ids=["band short", "zero", "nan", "length"])
+def test_supply_rejection_bad_input(freq, supply, problem):
+    with pytest.raises(MeasureError, match=problem):
+        supply_rejection_db(freq, supply, -6.0)
+
+
+@pytest.mark.parametrize("points", [{-40: 1.05, 27: 1.0, 105: 0.97}, {-40: 0.97, 27: 1.0, 105: 1.05}],
+                         ids=["falling", "rising"])
+def test_spread_of_a_sweep(points):
+    assert spread_pct(points, 27) == pytest.approx(8.0)
+
+
+def test_spread_against_the_reference_point():
+    # the spread is taken in % of the reference point's f0, not of the first or the mean
+    assert spread_pct({1.62: 0.99, 1.8: 0.9, 1.98: 0.9}, 1.8) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("points, problem", [
+    ({27: 1.0}, "at least two"),
+    ({-40: 1.0, 105: 1.0}, "reference"),
+    ({-40: "x", 27: 1.0}, "not a number"),
+    ({-40: 0.0, 27: 1.0}, "positive")],
+    ids=["one point", "no reference", "garbled", "zero"])
+def test_spread_bad_input(points, problem):
+    with pytest.raises(MeasureError, match=problem):
+        spread_pct(points, 27)

@@ -30,12 +30,15 @@ def test_worst_per_corner_in_both_orders(tmp_path):
 def test_table_lands_between_the_markers(tmp_path):
     begin, end = results.MARKERS[".md"]
     readme = tmp_path / "README.md"
-    readme.write_text(f"# Title\n\n{begin}\nold\n{end}\n\nafter\n")
+    readme.write_text(f"# Title\n\n{begin}\nstale table\n{end}\n\nafter\n")
     assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(readme), str(LIMITS)]) == 0
     text = readme.read_text()
-    assert "old" not in text and "after" in text
+    assert "stale table" not in text and "after" in text
     assert "| f0 | 0.9 to 1.1 | 1.004 | 0.93 |" in text
-    assert "ind_float extracted" in text
+    assert "ind_float and ind_ground extracted" in text
+    assert "| settle | at most 20 |" in text
+    settle = text.split("| settle |", 1)[1].split("\n", 1)[0]
+    assert settle.rstrip().endswith("| us | schematic, bias blocks and their loads |")
 
 
 def test_missing_or_foreign_values_fail(tmp_path):
@@ -62,16 +65,16 @@ def test_project_rows_join_the_locked_ones(tmp_path):
 def test_datasheet_table_names_each_row_source(tmp_path):
     begin, end = results.MARKERS[".rst"]
     sheet = tmp_path / "datasheet.rst"
-    sheet.write_text(f"Title\n=====\n\n{begin}\n\nold\n\n{end}\n\nafter\n")
+    sheet.write_text(f"Title\n=====\n\n{begin}\n\nstale table\n\n{end}\n\nafter\n")
     assert results.main(["results", str(ROOT / "tests/cases/values.csv"), str(sheet), str(LIMITS)]) == 0
     text = sheet.read_text()
-    assert "old" not in text and "after" in text
+    assert "stale table" not in text and "after" in text
     block = text.split("   * - f0", 1)[1].split("   * - ", 1)[0]
     assert [cell.strip(" -") for cell in block.split("\n     -")[1:5]] == ["0.9 to 1.1", "1.004", "0.93", ""]
     assert "   * - model_f0\n" in text
     model = text.split("   * - model_f0\n", 1)[1].split("\n\n", 1)[0]
     assert model.rstrip().endswith("- model")
-    assert block.rstrip().endswith("- schematic, extracted core")
+    assert block.rstrip().endswith("- schematic, inductors extracted")
 
 
 def test_unknown_document_kind_fails(tmp_path):

@@ -14,7 +14,7 @@ import pytest
 
 ROOT   = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests/faults"
-TESTS  = "tests/test_trimmed_benches.py"
+TESTS  = ("tests/test_measure.py", "tests/test_trimmed_benches.py")
 
 # each slip and the tests that may be the first to catch it
 SLIPS = {
@@ -26,6 +26,8 @@ SLIPS = {
     "supply_power.patch":          {"test_function_figures_from_a_record", "test_function_supply_power"},
     "im3_reference.patch":         {"test_im3_refers_each_product_to_its_nearer_tone", "test_im3_figures_from_a_record",
                                     "test_im3_products"},
+    "ripple_shallowest_dip.patch": {"test_passband_ripple_of_unequal_dips"},
+    "gain_at_peak.patch":          {"test_passband_ripple_of_unequal_dips", "test_passband_gain_at_the_centre_not_the_peak"},
 }
 
 
@@ -53,11 +55,12 @@ def apply(folder, patch):
 def run_tests(folder, environment, *options):
     return subprocess.run(
         [sys.executable, "-m", "pytest", "-q", "-rfE", "-p", "no:cacheprovider", f"--basetemp={folder / 'runs'}",
-         *options, TESTS], cwd=folder, env=environment, capture_output=True, text=True, timeout=900)
+         *options, *TESTS], cwd=folder, env=environment, capture_output=True, text=True, timeout=900)
 
 
 def outcomes(result, kind):
-    return re.findall(rf"^{kind} {re.escape(TESTS)}::(\w+)", result.stdout, re.MULTILINE)
+    files = "|".join(map(re.escape, TESTS))
+    return re.findall(rf"^{kind} (?:{files})::(\w+)", result.stdout, re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------

@@ -226,6 +226,11 @@ def ac(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def noise_shares(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("noise_shares"), "noise_shares", "trim_bandpass.spice")
+
+
+@pytest.fixture(scope="module")
 def im3_lower(tmp_path_factory):
     return run(tmp_path_factory.mktemp("im3_lower"), "im3", "trim_cubic_lowpass.spice")
 
@@ -287,18 +292,37 @@ def good_noise():
 
 NOISE_SUMMARY = {"onoise_total": 1.0, "onoise_total_r.rsource": 1.0, "onoise_total_r.rsource_thermal": 1.0}
 
+# supply to OUT, 0.05 flat with a 0.2 peak at 1.25 MHz
+SUPPLY_PEAK = 0.2
+
+
+def good_supply():
+    freq = np.geomspace(*NOISE, 61)
+    magnitude = np.where(np.isclose(freq, 1.25e6, rtol=0.01), SUPPLY_PEAK, 0.05)
+    return table(freq, magnitude * np.cos(0.3), magnitude * np.sin(0.3))
+
+
+def ac_files(**changed):
+    files = {"ac.txt": good_ac(), "noise.txt": good_noise(), "supply.txt": good_supply(),
+             "input_low.txt": good_ac(), "input_high.txt": good_ac()}
+    return {name: text for name, text in (files | changed).items() if text is not None}
+
 
 @pytest.mark.parametrize("files, problem", [
-    ({"noise.txt": good_noise()}, "cannot read"),
-    ({"ac.txt": "", "noise.txt": good_noise()}, "holds no data"),
-    ({"ac.txt": "frequency v(out)\n", "noise.txt": good_noise()}, "holds no data"),
-    ({"ac.txt": "\n".join(good_ac().splitlines()[:-1] + ["2e6 0.5"]), "noise.txt": good_noise()}, "2 columns"),
-    ({"ac.txt": good_ac(), "noise.txt": ""}, "holds no data"),
-    ({"ac.txt": good_ac(), "noise.txt": good_noise().replace("1.000000000e-08\n", "\n", 1)}, "1 columns"),
-    ({"ac.txt": good_ac(), "noise.txt": good_noise().replace("1.000000000e-08", "nan", 1)}, "not a finite"),
-    ({"ac.txt": good_ac()}, "cannot read")],
+    (ac_files(**{"ac.txt": None}), "cannot read"),
+    (ac_files(**{"ac.txt": ""}), "holds no data"),
+    (ac_files(**{"ac.txt": "frequency v(out)\n"}), "holds no data"),
+    (ac_files(**{"ac.txt": "\n".join(good_ac().splitlines()[:-1] + ["2e6 0.5"])}), "2 columns"),
+    (ac_files(**{"noise.txt": ""}), "holds no data"),
+    (ac_files(**{"noise.txt": good_noise().replace("1.000000000e-08\n", "\n", 1)}), "1 columns"),
+    (ac_files(**{"noise.txt": good_noise().replace("1.000000000e-08", "nan", 1)}), "not a finite"),
+    (ac_files(**{"noise.txt": None}), "cannot read"),
+    (ac_files(**{"supply.txt": None}), "cannot read"),
+    (ac_files(**{"supply.txt": good_supply().replace("e-02", "e-0x", 1)}), "not a finite"),
+    (ac_files(**{"supply.txt": table(np.geomspace(0.6e6, 2e6, 11), np.ones(11), np.zeros(11))}), "outside the data"),
+    (ac_files(**{"input_high.txt": None}), "cannot read")],
     ids=["ac missing", "ac empty", "ac header only", "ac short row", "noise empty", "noise short row",
-         "noise nan", "noise missing"])
+         "noise nan", "noise missing", "supply missing", "supply garbled", "supply band short", "input missing"])
 def test_ac_rejects_bad_results(tmp_path, files, problem):
     with pytest.raises(MeasureError, match=problem):
         filterbench.run_ac(loaded(tmp_path, files, NOISE_SUMMARY), 9)
@@ -361,12 +385,20 @@ def test_function_rejects_bad_results(tmp_path, text, problem):
 # ----------------------------------------------------------------------------
 
 def test_ac_figures_from_records(tmp_path):
-    files = {"ac.txt": good_ac(), "noise.txt": good_noise(), "noise_devices0.txt": good_noise()}
-    found = filterbench.run_ac(loaded(tmp_path, files, NOISE_SUMMARY), 9)
+    found = filterbench.run_ac(loaded(tmp_path, ac_files(), NOISE_SUMMARY), 9)
     standin = Standin("trim_bandpass.spice")
     midband = standin["k"] * standin["q"]
     assert found["gain_db"] == pytest.approx(20 * math.log10(midband), abs=0.005)
     assert found["noise_uvrms"] == pytest.approx(1e-8 * math.sqrt(NOISE[1] - NOISE[0]) / midband * 1e6, rel=1e-3)
+    assert found["psrr_db"] == pytest.approx(20 * math.log10(midband / SUPPLY_PEAK), abs=0.005)
+    assert found["input_low_gain_db"] == pytest.approx(found["gain_db"], abs=1e-9)
+
+
+def test_ac_input_range_only_on_the_nominal_run(tmp_path):
+    filter_ = Trimmed(Results(tmp_path, ac_files(**{"input_low.txt": None, "input_high.txt": None}), NOISE_SUMMARY),
+                      tmp_path, VDD, TEMP, sample="7")
+    found = filterbench.run_ac(filter_, 9)
+    assert "input_low_gain_db" not in found and "psrr_db" in found
 
 
 def test_im3_figures_from_a_record(tmp_path):
@@ -433,8 +465,29 @@ def test_ac_centre_and_gain(ac):
 def test_ac_noise_referred_to_the_input(ac):
     expected = Standin("trim_bandpass.spice").noise_uvrms(int(ac["trim_code"]))
     assert ac["noise_uvrms"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_shares_name_the_source(noise_shares):
     # only the bench's own source resistor makes noise
-    assert ac["noise_bench_uv"] == pytest.approx(ac["noise_uvrms"], rel=1e-3)
+    assert noise_shares["noise_bench_uv"] == pytest.approx(noise_shares["noise_uvrms"], rel=1e-3)
+
+
+# VCM is half the supply and the source holds its DC level quietly, so the
+# supply reaches the band through -VCM at the input and OUT through VCM:
+# out / vdd = (1 - band / k) / 2, with band / (in - vcm) the stand-in's band-pass.
+def test_ac_supply_rejection(ac):
+    standin = Standin("trim_bandpass.spice")
+    code = int(ac["trim_code"])
+    freq = np.geomspace(*NOISE, 2001)
+    supply = np.abs(0.5 * (1 - standin.band(freq, code)))
+    _, gain_db = standin.passband(code)
+    assert ac["psrr_db"] == pytest.approx(gain_db - 20 * np.log10(supply.max()), abs=0.02)
+
+
+def test_ac_input_range(ac):
+    # the stand-in's band-pass blocks the source's DC level
+    assert ac["input_low_gain_db"] == pytest.approx(ac["gain_db"], abs=1e-3)
+    assert ac["input_high_gain_db"] == pytest.approx(ac["gain_db"], abs=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -475,6 +528,43 @@ def test_im3_products(request, bench, name):
     for code, figure in ((found["trim_code"], "im3_dbc"), (found["neighbour_code"], "im3_neighbour_dbc")):
         expected = standin.im3(int(code))
         assert found[figure] == pytest.approx(max(expected["lower_dbc"], expected["upper_dbc"]), abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# blocker bench
+# ----------------------------------------------------------------------------
+
+BLOCKER_PEAK = 125e-3
+
+
+@pytest.fixture(scope="module")
+def blocker(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("blocker"), "blocker", "trim_cubic_lowpass.spice")
+
+
+# The blocker's square through the cubic, 1.5 c3 x_t x_b^2, adds to the tone in
+# phase, so with c3 > 0 the tone grows against its small-signal gain.
+def test_blocker_moves_the_tone_through_the_cubic(blocker):
+    standin = Standin("trim_cubic_lowpass.spice")
+    code = int(blocker["trim_code"])
+    tone = PEAK * abs(standin.band(TONE_HZ, code))
+    jam = BLOCKER_PEAK * abs(standin.band(JAM_HZ, code))
+    c1, c3 = standin["c1"], standin["c3"]
+    expected = 20 * math.log10((c1 * tone + c3 * (0.75 * tone ** 3 + 1.5 * tone * jam ** 2)) / (c1 * tone))
+    assert blocker["tone_ac_db"] == pytest.approx(20 * math.log10(abs(standin.response(TONE_HZ, code))), abs=0.01)
+    assert blocker["blocker_shift_db"] == pytest.approx(expected, abs=0.02)
+    assert expected > 0.2
+
+    # the second run moves the blocker to 2.125 MHz, where the band is lower
+    jam = BLOCKER_PEAK * abs(standin.band(2.125e6, code))
+    beside = c1 * tone + c3 * (0.75 * tone ** 3 + 1.5 * tone * jam ** 2)
+    expected = 20 * math.log10(beside * abs(standin.tilt(TONE_HZ)) / PEAK)
+    assert blocker["tone_beside_product_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_blocker_product_needs_an_even_term(blocker):
+    # a pure cubic makes nothing at the blocker less the tone
+    assert blocker["blocker_product_dbc"] < -80
 
 
 # ----------------------------------------------------------------------------

@@ -154,7 +154,7 @@ def printed(lines):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-@pytest.mark.parametrize("f0, residual", [(1.0e6, 100 * 0.018 / 0.982), (0.97e6, -100 * 0.012 / 0.982)],
+@pytest.mark.parametrize("f0, residual", [(1.018e6, 100 * 0.018), (0.988e6, -100 * 0.012)],
                          ids=["high", "low"])
 def test_residual_printed(monkeypatch, f0, residual):
     monkeypatch.setattr(filterbench, "BENCHES", {"ac": lambda filter_, code: {"f0_mhz": 1.234}})

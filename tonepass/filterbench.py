@@ -17,14 +17,17 @@ from .ngspice import Session
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The trim aims below 1 MHz because f0 rises from its value at 27 C and 1.8 V
-# towards the slow corner. The target was set from the first schematic's drift
-# of +7.0 % at slow and -3.4 % at fast; the present design drifts +4.6 % at
-# slow (code 13) and +0.3 % at fast (code 2) in the sign-off run.
-TARGET_HZ = 0.982e6
+# The bias carries the temperature and supply compensation, so f0 at a fixed
+# code drifts about evenly either side of its value at 27 C and 1.8 V, and the
+# trim aims at the middle of the band. The drift runs put the centre of the
+# drift at 1.0007, 1.0006 and 0.9991 MHz at tt, ss and ff.
+TARGET_HZ = 1.0e6
 TRIM_VOLTS = 1.8
 TRIM_TEMP = 27.0
 TONE_VOLTS = 12.5e-3       # 25 mVpp from the source EMF
+BLOCKER_VOLTS = 125e-3     # 250 mVpp beside the tone
+BLOCKERS_HZ = (2e6, 2.125e6)
+INPUT_OFFSETS = (-0.3, 0.3)  # source DC level against VCM
 WITNESS = ["@r.xwitness_r.rbody[temp]", "@m.xwitness_m.msky130_fd_pr__nfet_01v8_lvt[vth]", "v(vdd)"]
 SUPPLY_TOLERANCE = 1e-3
 # A new mismatch draw moves the witness threshold by millivolts. The same
@@ -63,6 +66,15 @@ xwitness_m  witness_m witness_m 0 0 sky130_fd_pr__nfet_01v8_lvt l=1 w=1 nf=1
 iwitness_m  0 witness_m 1u
 """
 
+# The source of the small-signal benches holds VCM's DC level through an
+# ideal low-pass of the bench, so a supply run sees a quiet source, as a
+# transceiver's would be, and not one that rides on VCM's ripple.
+QUIET_SOURCE = """\
+vemf     emf srcref dc 0 ac 1
+esrcref  srcbuf 0 vcm 0 1
+rsrcref  srcbuf srcref 1meg
+csrcref  srcref 0 1u"""
+
 STEADY = {"supply": "", "trim3": "", "trim2": "", "trim1": "", "trim0": ""}
 RAMP_SECONDS = 10e-6
 
@@ -86,9 +98,15 @@ def deck(bench, header, netlist, root):
         source = "\n".join([
             f"vtone1   emf1 vcm dc 0 ac 1 sin(0 {TONE_VOLTS} 0.95meg)",
             f"vtone2   emf emf1 sin(0 {TONE_VOLTS} 1.05meg)"])
+    elif bench == "blocker":
+        waves = STEADY
+        source = "\n".join([
+            f"vtone    emf1 vcm dc 0 ac 1 sin(0 {TONE_VOLTS} 1meg)",
+            f"vblock1  emf2 emf1 sin(0 {BLOCKER_VOLTS} {BLOCKERS_HZ[0]:g})",
+            f"vblock2  emf emf2 sin(0 0 {BLOCKERS_HZ[1]:g})"])
     else:
         waves = STEADY
-        source = "vemf     emf vcm dc 0 ac 1"
+        source = QUIET_SOURCE
     return "\n".join([
         f"* tonepass {bench} bench",
         f'.include "{header}"',
@@ -113,9 +131,10 @@ def code_levels(code, volts):
 class Trimmed:
     """A loaded filter whose trim code is chosen at 27 C and 1.8 V, then measured at its corner."""
 
-    def __init__(self, session, folder, vdd, temp, ramped=False):
+    def __init__(self, session, folder, vdd, temp, ramped=False, sample=None):
         self.session, self.folder, self.vdd, self.temp = session, Path(folder), vdd, temp
         self.ramped = ramped
+        self.sample = sample
         self.volts = vdd
         self.vth = None
 
@@ -153,9 +172,9 @@ class Trimmed:
         self.session.send(code_bits(code) + [f"alterparam vsup = {volts:g}", "reset"])
         self.volts = volts
 
-    def response(self, name, points=100):
+    def response(self, name, points=100, sweep=None):
         path = self.folder / f"{name}.txt"
-        self.session.send([f"ac dec {points} 0.2meg 5meg", f"wrdata {path.name} v(out)"])
+        self.session.send([f"ac {sweep or f'dec {points} 0.2meg 5meg'}", f"wrdata {path.name} v(out)"])
         data = measure.read_wrdata(path, 3)
         return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
@@ -231,21 +250,42 @@ def run_ac(filter_, code):
     freq, response = filter_.response("ac", points=200)
     band = measure.passband(freq, response)
     noise_file = filter_.folder / "noise.txt"
-    summary = filter_.session.values([
-        "noise v(out) vemf lin 301 0.5meg 2meg 1", "print all", "setplot previous",
-        f"wrdata {noise_file.name} onoise_spectrum"])
+    filter_.session.send(["noise v(out) vemf lin 301 0.5meg 2meg", "setplot previous",
+                          f"wrdata {noise_file.name} onoise_spectrum"])
     data = measure.read_wrdata(noise_file, 2)
     midband = 10 ** (band.gain_db / 20)
     total = measure.integrated_noise(data[:, 0], data[:, 1])
-    shares = noise_shares(filter_, summary)
-    if abs(np.sqrt(sum(value ** 2 for value in shares.values())) - total) > 0.02 * total:
-        raise MeasureError("the stage shares do not add up to the noise total")
     figures = {"f0_mhz": band.f0 / 1e6, "f_low_mhz": band.low / 1e6, "f_high_mhz": band.high / 1e6,
                "gain_db": band.gain_db, "ripple_db": band.ripple_db,
                "reject_500k_db": band.reject_500k_db, "reject_2m_db": band.reject_2m_db,
                "noise_uvrms": total / midband * 1e6}
-    figures |= {f"noise_{stage}_uv": value / midband * 1e6 for stage, value in sorted(shares.items())}
+
+    # supply to OUT with the source quiet
+    filter_.session.send(["alter vemf ac = 0", "alter vsupply ac = 1"])
+    freq, supply = filter_.response("supply", sweep="lin 151 0.5meg 2meg")
+    filter_.session.send(["alter vsupply ac = 0", "alter vemf ac = 1"])
+    figures["psrr_db"] = measure.supply_rejection_db(freq, supply, band.gain_db)
+
+    # The source's DC level at both ends of the input range, on the nominal
+    # run only: the mismatch samples share no row on it.
+    if filter_.sample is None:
+        for offset, end in zip(INPUT_OFFSETS, ("low", "high")):
+            filter_.session.send([f"alter vemf dc = {offset:g}"])
+            figures[f"input_{end}_gain_db"] = measure.passband(*filter_.response(f"input_{end}", points=200)).gain_db
+        filter_.session.send(["alter vemf dc = 0"])
     return figures
+
+
+def run_noise_shares(filter_, code):
+    """The ac figures with each stage's share of the output noise, outside sign-off."""
+    figures = run_ac(filter_, code)
+    summary = filter_.session.values(["noise v(out) vemf lin 301 0.5meg 2meg 1", "print all", "setplot previous"])
+    shares = noise_shares(filter_, summary)
+    midband = 10 ** (figures["gain_db"] / 20)
+    total = figures["noise_uvrms"] * midband / 1e6
+    if abs(np.sqrt(sum(value ** 2 for value in shares.values())) - total) > 0.02 * total:
+        raise MeasureError("the stage shares do not add up to the noise total")
+    return figures | {f"noise_{stage}_uv": value / midband * 1e6 for stage, value in sorted(shares.items())}
 
 
 def transient(filter_, name, step, stop, start, vectors):
@@ -265,6 +305,26 @@ def run_im3(filter_, code, settle=40e-6, name="im3"):
     high = abs(measure.tone(time, out, 1.05e6, settle, stop))
     return {"im3_dbc": measure.im3_dbc(time, out, 0.95e6, 1.05e6, settle, stop),
             "tone_low_db": 20 * np.log10(low / TONE_VOLTS), "tone_high_db": 20 * np.log10(high / TONE_VOLTS)}
+
+
+def run_blocker(filter_, code, settle=20e-6, record=8e-6):
+    """Tone gain beside a 250 mVpp blocker, against the small-signal gain at the tone."""
+    reference = filter_.session.values(["ac lin 1 1meg 1meg", "let tone_ac_db = db(v(out))", "print tone_ac_db"]).get("tone_ac_db")
+    if reference is None or not math.isfinite(reference):
+        raise MeasureError("the small-signal tone gain printed nothing")
+    stop = settle + record
+    time, (out,) = transient(filter_, "blocker", "4n", f"{stop:g}", f"{settle - 1e-6:g}", ["v(out)"])
+    gain_db = 20 * np.log10(abs(measure.tone(time, out, 1e6, settle, stop)) / TONE_VOLTS)
+
+    # the second blocker leaves a product at its distance from the tone, in band
+    low, high = BLOCKERS_HZ
+    filter_.session.send([f"alter @vblock1[sin] = [ 0 0 {low:g} ]", f"alter @vblock2[sin] = [ 0 {BLOCKER_VOLTS:g} {high:g} ]"])
+    time, (out,) = transient(filter_, "blocker_product", "4n", f"{stop:g}", f"{settle - 1e-6:g}", ["v(out)"])
+    tone = abs(measure.tone(time, out, 1e6, settle, stop))
+    product = abs(measure.tone(time, out, high - 1e6, settle, stop))
+    filter_.session.send([f"alter @vblock1[sin] = [ 0 {BLOCKER_VOLTS:g} {low:g} ]", f"alter @vblock2[sin] = [ 0 0 {high:g} ]"])
+    return {"tone_ac_db": reference, "tone_blocked_db": gain_db, "blocker_shift_db": gain_db - reference,
+            "tone_beside_product_db": 20 * np.log10(tone / TONE_VOLTS), "blocker_product_dbc": 20 * np.log10(product / tone)}
 
 
 def run_im3_long(filter_, code):
@@ -297,7 +357,8 @@ def run_function(filter_, code):
             "vcm_settle_us": vcm_settled * 1e6, "out_dc_v": quiet}
 
 
-BENCHES = {"ac": run_ac, "im3": run_im3, "im3_long": run_im3_long, "function": run_function}
+BENCHES = {"ac": run_ac, "noise_shares": run_noise_shares, "im3": run_im3, "im3_long": run_im3_long,
+           "function": run_function, "blocker": run_blocker}
 
 
 def trimmed_bench(filter_, bench):
@@ -326,6 +387,31 @@ def span_bench(filter_):
     return lines + [f"span_ratio = {figures['span_ratio']:.5g}", f"step_max_pct = {figures['step_max_pct']:.4g}"]
 
 
+# The code chosen at 27 C and 1.8 V, held while the supply and then the
+# temperature move over their ranges on the run's own process and passives.
+DRIFT_SUPPLY = (1.62, 1.8, 1.98)
+DRIFT_TEMPS = (-40.0, 27.0, 105.0)
+
+
+def drift_bench(filter_):
+    code, seen = filter_.search()
+    supply, temps = {}, {}
+    for volts in DRIFT_SUPPLY:
+        filter_.set_code(code, volts, TRIM_TEMP)
+        filter_.witness(TRIM_TEMP)
+        supply[volts] = measure.passband(*filter_.response(f"drift_{volts:g}v")).f0
+    for temp in DRIFT_TEMPS:
+        filter_.set_code(code, TRIM_VOLTS, temp)
+        filter_.witness(temp)
+        temps[temp] = measure.passband(*filter_.response(f"drift_{temp:g}c")).f0
+    lines = [f"trim_code = {code}"]
+    lines += [f"f0_{volts:.2f}_mhz".replace(".", "v") + f" = {f0 / 1e6:.6g}" for volts, f0 in supply.items()]
+    lines += [f"f0_{temp:+.0f}c_mhz".replace("+", "").replace("-", "m") + f" = {f0 / 1e6:.6g}" for temp, f0 in temps.items()]
+    lines += [f"drift_supply_pct = {measure.spread_pct(supply, TRIM_VOLTS):.4g}",
+              f"drift_temp_pct = {measure.spread_pct(temps, TRIM_TEMP):.4g}"]
+    return lines
+
+
 def signoff_environment():
     """Run folder, header, netlist, supply and temperature that signoff gives a command bench."""
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -347,7 +433,8 @@ def run_under_signoff(name, work, bench="ac"):
     path.write_text(deck(bench, header, netlist, ROOT))
     try:
         with Session(path, folder / f"{name}.log") as session:
-            lines = work(Trimmed(session, folder, vdd, temp, ramped=bench == "function"), header, netlist, vdd)
+            sample = os.environ.get("SIGNOFF_SEED") or None
+            lines = work(Trimmed(session, folder, vdd, temp, ramped=bench == "function", sample=sample), header, netlist, vdd)
     except MeasureError as error:
         print(f"error: {name}: {error}", file=sys.stderr)
         return 1
@@ -356,14 +443,18 @@ def run_under_signoff(name, work, bench="ac"):
 
 
 def main(argv):
-    modes = [*BENCHES, "span"]
+    modes = [*BENCHES, "span", "drift"]
     if len(argv) != 2 or argv[1] not in modes:
         print(f"usage: python3 -m tonepass.filterbench {'|'.join(modes)}", file=sys.stderr)
         return 2
     bench = argv[1]
 
     def work(filter_, header, netlist, vdd):
-        return span_bench(filter_) if bench == "span" else trimmed_bench(filter_, bench)
+        if bench == "span":
+            return span_bench(filter_)
+        if bench == "drift":
+            return drift_bench(filter_)
+        return trimmed_bench(filter_, bench)
 
     return run_under_signoff(bench, work, bench)
 

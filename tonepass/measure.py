@@ -206,6 +206,20 @@ def passband(freq, response):
                     reject_2m_db=gain_db - level_at(2e6), ripple_db=ripple_db)
 
 
+def supply_rejection_db(freq, response, gain_db, low=0.5e6, high=2e6):
+    """Midband signal gain over the worst supply gain to the output within [low, high], in dB."""
+    freq, response = _sweep(freq, response, complex)
+    gain_db = _scalar(gain_db, "signal gain")
+    low, high = _inside(freq, low, high, "supply band")
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise MeasureError("the supply gain is zero at some frequency")
+    logf, level = np.log(freq), 20 * np.log10(magnitude)
+    inner = (freq > low) & (freq < high)
+    ends = np.interp(np.log([low, high]), logf, level)
+    return gain_db - float(max(ends.max(), level[inner].max(initial=-np.inf)))
+
+
 def integrated_noise(freq, density, low=0.5e6, high=2e6):
     """Root of the integrated density squared over [low, high], in V rms."""
     freq, density = _sweep(freq, density)
@@ -421,6 +435,18 @@ def trim_residual_pct(f0, target):
     if target <= 0:
         raise MeasureError(f"target {target:g} Hz is not positive")
     return 100 * (_scalar(f0, "f0") / target - 1)
+
+
+def spread_pct(f0_by_point, reference):
+    """Highest less lowest f0 over a sweep, in % of f0 at the reference point."""
+    if len(f0_by_point) < 2:
+        raise MeasureError("a spread needs at least two points")
+    if reference not in f0_by_point:
+        raise MeasureError(f"the sweep holds no reference point {reference!r}")
+    values = [_scalar(f0, f"f0 at {point!r}") for point, f0 in f0_by_point.items()]
+    if min(values) <= 0:
+        raise MeasureError("f0 must be positive")
+    return 100 * (max(values) - min(values)) / values[list(f0_by_point).index(reference)]
 
 
 def trim_span(f0_by_code):

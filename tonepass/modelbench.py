@@ -18,13 +18,16 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice/tonepass.spice"
 OSDI = ROOT / "build/model/tonepass.osdi"
 
-LADDER = ("in", "n1", "nm", "n3", "out")
+# the signal nets of the top level that the model has as nodes
+LADDER = ("in", "gin", "n1", "nm", "n3", "out")
 BIAS_CELLS = ("bias_core", "bias_trim", "vcm_ref")
 STAGE_CELLS = ("ota_diso", "ind_ground", "ind_float", "buffer")
 INDUCTORS = ("ind_ground", "ind_float")
 
-# block measurements: small-signal points, third-order sweep
+# block measurements: small-signal points, test current, third-order sweep
 AC_POINTS = "ac dec 10 0.5meg 2meg"
+TEST_AMPS = 1e-4
+MIN_SIEMENS = 1e-12        # 1 TOhm, no resistor
 SWEEP_VOLTS = 0.06
 SWEEP_STEP = 0.005
 SOURCE_OHMS = 10e3
@@ -56,8 +59,18 @@ def top_lines(path=TOP):
     raise MeasureError(f"{path} holds no whole tonepass subcircuit")
 
 
+def top_includes(path=TOP):
+    """The files that the top level includes, so the block deck holds the same cells."""
+    found = []
+    for raw in Path(path).read_text().splitlines():
+        words = raw.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            found.append((Path(path).parent / words[1].strip("'\"")).resolve())
+    return found
+
+
 class Stage:
-    """One instance of the top level, its ladder nets and VCM named apart from every other stage's."""
+    """One instance of the top level, its signal nets and VCM named apart from every other group's."""
 
     def __init__(self, line):
         words = line.split()
@@ -71,12 +84,12 @@ class Stage:
         else:
             raise MeasureError(f"the top-level line {line!r} is neither an instance nor a capacitor or resistor")
         self.passive = self.cell in ("c", "r") or self.cell.startswith(("sky130_fd_pr__cap", "sky130_fd_pr__res"))
-        self.group = "caps" if self.passive else self.name
+        self.group = self.name
 
     def net(self, node):
         if node == "vss":
             return "0"
-        if self.cell == "vcm_ref" and node == "vcm":
+        if node == "vcm" and (self.cell == "vcm_ref" or (self.passive and not self.ladder)):
             return "vcm_level"
         if self.cell in BIAS_CELLS:
             return node
@@ -90,11 +103,44 @@ class Stage:
                 seen.append(node)
         return seen
 
+    @property
+    def copies(self):
+        """Parallel copies are instances of one cell on exactly the same nets and parameters."""
+        return (self.cell, tuple(self.nodes), tuple(self.params))
+
     def text(self):
         nodes = [self.net(node) for node in self.nodes]
         if self.value is None:
             return " ".join([self.name, *nodes, self.cell, *self.params])
         return " ".join([self.name, *nodes, self.value, *self.params])
+
+
+# Parallel copies of a stage share one group, so they are measured together
+# on their own bias output and take one place in the model. Passives that
+# share a signal net form one group, named after its first net, and a passive
+# on VCM alone loads the reference.
+def grouped(found):
+    first = {}
+    for stage in found:
+        if not stage.passive and stage.cell not in BIAS_CELLS:
+            stage.group = first.setdefault(stage.copies, stage).name
+            if stage.group != stage.name and stage.cell in INDUCTORS:
+                raise MeasureError(f"{stage.name} repeats {stage.group}, but an inductor's capacitor node "
+                                   "takes one place in the model")
+
+    owner = {}
+    for stage in (stage for stage in found if stage.passive and stage.ladder):
+        names = {owner[node] for node in stage.ladder if node in owner}
+        name = min(names, key=list(owner.values()).index) if names else f"caps_{stage.ladder[0]}"
+        for node, group in list(owner.items()):
+            if group in names:
+                owner[node] = name
+        for node in stage.ladder:
+            owner.setdefault(node, name)
+    for stage in found:
+        if stage.passive and stage.ladder:
+            stage.group = owner[stage.ladder[0]]
+    return found
 
 
 def stages(path=TOP):
@@ -103,7 +149,7 @@ def stages(path=TOP):
                if not stage.passive and stage.cell not in BIAS_CELLS + STAGE_CELLS]
     if unknown:
         raise MeasureError(f"the top level holds instances that the model has no place for: {', '.join(unknown)}")
-    return found
+    return grouped(found)
 
 
 # ----------------------------------------------------------------------------
@@ -139,35 +185,44 @@ class Port:
     def vector(self):
         return f"v({self.net})" if self.injected else f"i({self.source})"
 
+    # A test current moves its port by about as much as a clamp does. A unit
+    # current would swing VCM by kilovolts, which reaches every other stage of
+    # the round through vcm_ref's bias line and the tree.
+    @property
+    def drive(self):
+        return TEST_AMPS if self.injected else 1.0
+
 
 def ports_of(all_stages):
-    """Every signal port of every stage: ladder nets, the inductors' capacitor nodes, the buffer output, VCM."""
+    """Every signal port of every group: signal nets, the inductors' capacitor nodes, the buffer output, VCM."""
     groups = {}
+
+    def add(stage, node, net, kind="clamp"):
+        ports = groups.setdefault(stage.group, [])
+        if all(port.net != net for port in ports):
+            ports.append(Port(stage.group, node, net, kind))
+
     for stage in all_stages:
         if stage.cell == "vcm_ref":
             groups["vcm"] = [Port("vcm", "vcm", "vcm_level", kind="injected")]
-        if stage.cell in BIAS_CELLS:
+        if stage.cell in BIAS_CELLS or (stage.passive and not stage.ladder):
             continue
-        ports = groups.setdefault(stage.group, [])
         for node in stage.ladder:
-            if stage.cell == "buffer" and node == "out":
-                continue
-            net = stage.net(node)
-            if all(port.net != net for port in ports):
-                ports.append(Port(stage.group, node, net))
+            if not (stage.cell == "buffer" and node == "out"):
+                add(stage, node, stage.net(node))
         if stage.cell in INDUCTORS:
-            ports.append(Port(stage.group, "z", f"{stage.name}.z"))
+            add(stage, "z", f"{stage.name}.z")
         if stage.cell == "buffer":
-            ports.append(Port(stage.group, "out", stage.net("out"), kind="injected"))
+            add(stage, "out", stage.net("out"), kind="injected")
         if "vcm" in stage.nodes:
-            ports.append(Port(stage.group, "vcm", stage.net("vcm"), kind="reference"))
+            add(stage, "vcm", stage.net("vcm"), kind="reference")
     return groups
 
 
 def block_deck(header, netlist, all_stages, groups, code, vdd):
     lines = [f"* tonepass model bench, block measurements at code {code}",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/spice/ind_ground.spice"',
-             f'.include "{ROOT}/spice/vdta.spice"', "",
+             f'.include "{header}"', f'.include "{netlist}"',
+             *[f'.include "{path}"' for path in top_includes()], "",
              f"vsupply  vdd 0 dc {vdd:g}"]
     for bit in range(4):
         lines += [f"vtrim{bit}   pin{bit} 0 dc {((code >> bit) & 1) * vdd:g}", f"rtrim{bit}   pin{bit} trim{bit} 10k"]
@@ -177,6 +232,9 @@ def block_deck(header, netlist, all_stages, groups, code, vdd):
     lines += [stage.text() for stage in all_stages]
     for ports in groups.values():
         lines += [port.line() for port in ports]
+
+    # temperature witness, as in the filter benches
+    lines += ["xwitness_r  witness_r 0 0 sky130_fd_pr__res_high_po w=1 l=10", "vwitness_r  witness_r 0 0.1"]
     return "\n".join(lines + [".end", ""])
 
 
@@ -193,8 +251,8 @@ def complex_columns(data, count):
 def admittances(session, folder, groups):
     """Y[group][(i, j)]: current drawn by the group from its port i per volt on port j, over frequency.
 
-    A unit current into an injected port j gives, in place of an admittance, the
-    voltage at i (an impedance, or a voltage gain where i is injected and j is not).
+    A current into an injected port j gives, per ampere and in place of an admittance,
+    the voltage at i (an impedance, or a voltage gain where i is injected and j is not).
     """
     excited_ports = {group: [port for port in ports if port.excited] for group, ports in groups.items()}
     rounds = max(len(ports) for ports in excited_ports.values())
@@ -202,7 +260,7 @@ def admittances(session, folder, groups):
     matrices = {group: {} for group in groups}
     freq = None
     for excited in range(rounds):
-        commands = [f"alter @{port.source}[acmag] = {1 if ports.index(port) == excited else 0}"
+        commands = [f"alter @{port.source}[acmag] = {port.drive if ports.index(port) == excited else 0:g}"
                     for ports in excited_ports.values() for port in ports]
         path = folder / f"blocks_round{excited}.txt"
         session.send(commands + [AC_POINTS, f"wrdata {path.name} " + " ".join(port.vector for port in every)])
@@ -214,7 +272,7 @@ def admittances(session, folder, groups):
             drive = excited_ports[group][excited]
             for port in ports:
                 value = values[port.net] if port.injected else -values[port.net]
-                matrices[group][(port.node, drive.node)] = value
+                matrices[group][(port.node, drive.node)] = value / drive.drive
     return 2 * np.pi * freq, matrices
 
 
@@ -259,9 +317,9 @@ def capacitor_node(omega, admittance):
 
 
 def role(stage):
-    """The model's name of a top-level stage, from its cell and ladder nets."""
+    """The model's name of a top-level stage, from its cell and signal nets."""
     ladder = tuple(stage.ladder)
-    roles = {("ota_diso", ("in", "n1")): "in", ("ota_diso", ("n1",)): "s", ("ota_diso", ("n3",)): "l",
+    roles = {("ota_diso", ("gin", "n1")): "in", ("ota_diso", ("n1",)): "s", ("ota_diso", ("n3",)): "l",
              ("ind_ground", ("n1",)): "1", ("ind_float", ("n1", "nm")): "2", ("ind_ground", ("n3",)): "3",
              ("buffer", ("n3", "out")): "b"}
     if (stage.cell, ladder) not in roles:
@@ -270,10 +328,16 @@ def role(stage):
 
 
 # each stage's node capacitances in the model, by the top-level net and the model's node
-CAPACITANCES = {"in": {"in": ("ciin", "in"), "n1": ("coin", "1")},
+CAPACITANCES = {"in": {"gin": ("cgin", "g"), "n1": ("coin", "1")},
                 "s": {"n1": ("cs", "1")}, "l": {"n3": ("cl", "3")},
                 "1": {"n1": ("cp1", "1"), "z": ("cz1", "z1")}, "3": {"n3": ("cp3", "3"), "z": ("cz3", "z3")},
                 "2": {"n1": ("cp2", "1"), "nm": ("cn2", "m"), "z": ("cz2", "z2")}}
+
+# the passives' capacitance to the supplies on each net, and the model's node
+PASSIVES = {"in": ("ciin", "in"), "gin": ("cdiv", "g"), "n1": ("c1", "1"), "nm": ("cm", "m"), "n3": ("c3", "3")}
+
+# the only passives between two nets that the model holds: Cin and C2
+BRIDGES = {("in", "gin"), ("gin", "in"), ("nm", "n3"), ("n3", "nm")}
 
 
 def parameters(session, folder, all_stages, groups, third_order=False):
@@ -283,9 +347,9 @@ def parameters(session, folder, all_stages, groups, third_order=False):
     for stage in all_stages:
         if stage.cell in STAGE_CELLS:
             name = role(stage)
-            if name in roles:
+            if name in roles and roles[name].group != stage.group:
                 raise MeasureError(f"{stage.name} and {roles[name].name} both take the model's place {name}")
-            roles[name] = stage
+            roles.setdefault(name, stage)
     missing = {"in", "s", "l", "1", "2", "3", "b"} - set(roles)
     if missing:
         raise MeasureError(f"the top level lacks the model's stages {', '.join(sorted(missing))}")
@@ -300,11 +364,11 @@ def parameters(session, folder, all_stages, groups, third_order=False):
     def cubic_or_zero(sweep, measured):
         return cubic(session, folder, sweep, measured) if third_order else [(0.0, 0.0)] * len(measured)
 
-    # Gin, Gs, Gl
-    found["gin"], found["tin"] = transconductance(omega, -y("in", "n1", "in"))
-    _, found["ciin"] = conductance_and_capacitance(omega, y("in", "in", "in"))
+    # Gin, every copy together, Gs, Gl
+    found["gin"], found["tin"] = transconductance(omega, -y("in", "n1", "gin"))
+    _, found["cgin"] = conductance_and_capacitance(omega, y("in", "gin", "gin"))
     found["goin"], found["coin"] = conductance_and_capacitance(omega, y("in", "n1", "n1"))
-    (_, found["k3in"]), = cubic_or_zero(port("in", "in"), [port("in", "n1")])
+    (_, found["k3in"]), = cubic_or_zero(port("in", "gin"), [port("in", "n1")])
     for name in ("s", "l"):
         node = roles[name].ladder[0]
         found[f"g{name}"], found[f"c{name}"] = conductance_and_capacitance(omega, y(name, node, node))
@@ -336,7 +400,7 @@ def parameters(session, folder, all_stages, groups, third_order=False):
     found["k3x2"] = (into_n - into_p) / 2
 
     # gate capacitance to VCM, moved from each node's capacitance to the ground
-    for key in ("cvin", "cv1", "cvm", "cv3", "cvz1", "cvz2", "cvz3"):
+    for key in ("cvin", "cvg", "cv1", "cvm", "cv3", "cvz1", "cvz2", "cvz3"):
         found[key] = 0.0
     for name, nodes in CAPACITANCES.items():
         for node, (key, model_node) in nodes.items():
@@ -344,27 +408,55 @@ def parameters(session, folder, all_stages, groups, third_order=False):
             found[key] -= coupling
             found[f"cv{model_node}"] += coupling
 
-    # ladder capacitors
-    caps = matrices.get("caps", {})
-    if [port.node for port in groups.get("caps", [])] != ["n1", "nm", "n3"]:
-        raise MeasureError("the ladder capacitors do not sit on n1, nm and n3")
-    found["c1"] = float(np.mean(caps[("n1", "n1")].imag / omega))
-    found["c2"] = -float(np.mean(caps[("nm", "n3")].imag / omega))
-    found["cm"] = float(np.mean(caps[("nm", "nm")].imag / omega)) - found["c2"]
-    found["c3"] = float(np.mean(caps[("n3", "n3")].imag / omega)) - found["c2"]
-    coupling = max(np.max(np.abs(caps[("nm", "n1")])), np.max(np.abs(caps[("n3", "n1")])))
-    if coupling > 1e-3 * np.max(np.abs(caps[("n1", "n1")])):
-        raise MeasureError("C1 couples to nm or n3 in the top level")
-
-    # buffer: input clamped and a unit current into OUT
+    # buffer: input clamped and a test current into OUT
     output = 1 / y("b", "out", "out")
     found["gb"], found["tb"] = transconductance(omega, y("b", "out", "n3") * output)
     found["gbo"] = float(np.mean(output.real)) - found["gb"]
     found["cbo"] = float(np.mean(output.imag / omega))
     _, found["cbi"] = conductance_and_capacitance(omega, y("b", "n3", "n3"))
 
-    # reference output, a unit current into VCM
+    # reference output, a test current into VCM
     found["gvcm"], found["cvcm"] = conductance_and_capacitance(omega, 1 / matrices["vcm"][("vcm", "vcm")])
+
+    # passives: the input network and the ladder capacitors
+    for key, value in passives(omega, groups, matrices).items():
+        found[key] = found[key] + value if key.startswith("cv") else value
+    return found
+
+
+def passives(omega, groups, matrices):
+    """Cin, Cdiv, Rin and the ladder capacitors from the passive groups, which share no net."""
+    caps = {key: value for group, matrix in matrices.items() if group.startswith("caps_")
+            for key, value in matrix.items()}
+    nets = [port.node for group, ports in groups.items() if group.startswith("caps_")
+            for port in ports if port.excited]
+    if sorted(nets) != sorted(PASSIVES):
+        raise MeasureError(f"the passives sit on {', '.join(nets)}, where the model has them on {', '.join(PASSIVES)}")
+
+    def capacitance(row, column):
+        value = caps.get((row, column))
+        return 0.0 if value is None else float(np.mean(value.imag / omega))
+
+    for (row, column), value in caps.items():
+        if row != column and "vcm" not in (row, column) and (row, column) not in BRIDGES:
+            if np.max(np.abs(value)) > 1e-3 * np.max(np.abs(caps[(row, row)])):
+                raise MeasureError(f"a passive couples {column} to {row}, where the model has no element")
+
+    found = {"cin": -capacitance("gin", "in"), "c2": -capacitance("nm", "n3")}
+    if found["cin"] <= 0 or found["c2"] <= 0:
+        raise MeasureError(f"Cin reads {found['cin']:g} F and C2 {found['c2']:g} F")
+    bridged = {"in": found["cin"], "gin": found["cin"], "nm": found["c2"], "n3": found["c2"], "n1": 0.0}
+    for net, (key, model_node) in PASSIVES.items():
+        coupling = -capacitance("vcm", net)
+        found[key] = capacitance(net, net) - bridged[net] - coupling
+        found[f"cv{model_node}"] = coupling
+
+    # Rin is the only DC path from Gin's gates, to VCM
+    into_vcm = caps.get(("vcm", "gin"))
+    conductance = 0.0 if into_vcm is None else -float(np.mean(into_vcm.real))
+    if conductance < MIN_SIEMENS:
+        raise MeasureError("no resistor holds Gin's gates at VCM")
+    found["rin"] = 1 / conductance
     return found
 
 
@@ -373,35 +465,69 @@ def inductances(found):
             for index in "123"}
 
 
-def measure_blocks(header, netlist, code, vdd, folder, third_order=False):
-    """Every model parameter at the deck's temperature, the given supply and trim code."""
-    folder = Path(folder)
-    all_stages = stages()
-    groups = ports_of(all_stages)
-    path = folder / "blocks.sp"
-    path.write_text(block_deck(header, netlist, all_stages, groups, code, vdd))
-    with Session(path, folder / "blocks.log") as session:
+WITNESS = ("v(vcm_level)", "v(vdd)", "@r.xwitness_r.rbody[temp]")
+
+
+class Blocks:
+    """The block deck at one trim code, parsed once and measured at any supply and temperature."""
+
+    def __init__(self, header, netlist, code, vdd, folder):
+        self.folder, self.code = Path(folder), code
+        self.stages = stages()
+        self.groups = ports_of(self.stages)
+        path = self.folder / "blocks.sp"
+        path.write_text(block_deck(header, netlist, self.stages, self.groups, code, vdd))
+        self.session = Session(path, self.folder / "blocks.log")
+
         # The bias loop needs more than the default Newton iterations at each
-        # point of a DC sweep.
-        session.send(["option itl1=400", "option itl2=400"])
-        level = session.values(["op", "print v(vcm_level)"]).get("v(vcm_level)")
+        # point of a DC sweep. More at the operating point only delay the gmin
+        # stepping that it needs anyway.
+        self.session.send(["option itl2=400"])
+
+    def measure(self, vdd, temp, code=None, third_order=False):
+        """Every model parameter at the supply, temperature and trim code given, the deck's code by default."""
+        code = self.code if code is None else code
+        levels = [f"alter vtrim{bit} dc = {((code >> bit) & 1) * vdd:g}" for bit in range(4)]
+        self.session.send([f"alter vsupply dc = {vdd:g}", *levels, f"option temp = {temp:g}"])
+        values = self.session.values(["op", "print " + " ".join(WITNESS)])
+        level, supply, seen_temp = (values.get(name) for name in WITNESS)
+        if seen_temp is None or abs(seen_temp - temp) > 0.01:
+            raise MeasureError(f"the block bench's witness resistor reads {seen_temp} C where {temp:g} C was meant")
+        if supply is None or abs(supply - vdd) > 1e-3:
+            raise MeasureError(f"the block bench's supply reads {supply} V where {vdd:g} V was meant")
         if level is None or not 0.3 < level < vdd - 0.3:
             raise MeasureError(f"vcm_ref reads {level} V in the block bench")
-        session.send([f"alter vvcm dc = {level:.9g}"])
-        found = parameters(session, folder, all_stages, groups, third_order)
-    return found | {"vcm_v": level}
+        self.session.send([f"alter vvcm dc = {level:.9g}"])
+        found = parameters(self.session, self.folder, self.stages, self.groups, third_order)
+        return found | {"vcm_v": level}
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def measure_blocks(header, netlist, code, vdd, temp, folder, third_order=False):
+    """Every model parameter at one supply, temperature and trim code."""
+    with Blocks(header, netlist, code, vdd, folder) as blocks:
+        return blocks.measure(vdd, temp, third_order=third_order)
 
 
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
 
-MODEL_KEYS = ["gin", "tin", "k3in", "ciin", "goin", "coin", "gs", "k3s", "cs", "c1", "c2", "cm", "c3",
+MODEL_KEYS = ["cin", "cdiv", "rin", "ciin", "gin", "tin", "k3in", "cgin", "goin", "coin",
+              "gs", "k3s", "cs", "c1", "c2", "cm", "c3",
               *[f"{name}{index}" for index in "13" for name in
                 ("gz", "tz", "k3z", "gx", "tx", "k3x", "cz", "rz", "gzo", "gp", "cp")],
               "gz2", "tz2", "k3z2", "gx2", "tx2", "k3x2", "cz2", "rz2", "gzo2", "gp2", "cp2", "gn2", "cn2", "cpn2",
               "gl", "k3l", "cl", "gb", "tb", "gbo", "cbo", "cbi",
-              "gvcm", "cvcm", "cvin", "cv1", "cvm", "cv3", "cvz1", "cvz2", "cvz3"]
+              "gvcm", "cvcm", "cvin", "cvg", "cv1", "cvm", "cv3", "cvz1", "cvz2", "cvz3"]
 
 
 def model_card(found, name="tonepass"):
@@ -412,7 +538,9 @@ def model_card(found, name="tonepass"):
     return "\n".join([f".model {name} tonepass_model", *values])
 
 
-def model_deck(found, analysis, vectors, data, source="vemf emf vcm dc 0 ac 1"):
+# The source is referred to the supplies, as the ac bench's quiet source is,
+# and not to the model's VCM.
+def model_deck(found, analysis, vectors, data, source="vemf emf 0 dc 0 ac 1"):
     return "\n".join([
         "* tonepass model",
         model_card(found),
@@ -461,7 +589,7 @@ def agreement(filter_, header, netlist, vdd):
     freq, response = filter_.response("ac", points=200)
     transistors = measure.passband(freq, response)
 
-    found = measure_blocks(header, netlist, code, vdd, filter_.folder)
+    found = measure_blocks(header, netlist, code, vdd, filter_.temp, filter_.folder)
     (filter_.folder / "model_params.txt").write_text(
         "\n".join(f"{key} = {value:.9g}" for key, value in found.items()) + "\n")
     model = measure.passband(*model_response(found, filter_.folder))

@@ -6,8 +6,8 @@
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
-
 
 from . import filterbench, measure, modelbench
 from .measure import MeasureError
@@ -55,28 +55,53 @@ def two_tone(found, folder, amplitude_mvpp, spacing_khz):
 # Benches
 # ----------------------------------------------------------------------------
 
-def codes_bench(header, netlist, vdd, folder):
+def codes_bench(header, netlist, vdd, temp, folder):
     """Every trim code at the corner, which must be 27 C and 1.8 V."""
     lines = []
-    for code in range(16):
-        found = modelbench.measure_blocks(header, netlist, code, vdd, folder)
-        figures = band(found, folder, f"model_code{code}")
-        lines += [f"code{code}_{key} = {value:.5g}" for key, value in figures.items()]
+    with modelbench.Blocks(header, netlist, 0, vdd, folder) as blocks:
+        for code in range(16):
+            figures = band(blocks.measure(vdd, temp, code=code), folder, f"model_code{code}")
+            lines += [f"code{code}_{key} = {value:.5g}" for key, value in figures.items()]
     return lines
 
 
+def point_name(temp, vdd):
+    """m40c_1v62 for -40 C and 1.62 V."""
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}c_{vdd:.2f}".replace(".", "v")
+
+
+def drift_lines(f0):
+    """The drift bench's figures, from f0 in MHz by (temperature, supply)."""
+    supply = {volts: f0[(filterbench.TRIM_TEMP, volts)] for volts in filterbench.DRIFT_SUPPLY}
+    temps = {temp: f0[(temp, filterbench.TRIM_VOLTS)] for temp in filterbench.DRIFT_TEMPS}
+    lines = [f"f0_{volts:.2f}_mhz".replace(".", "v") + f" = {value:.6g}" for volts, value in supply.items()]
+    lines += [f"f0_{temp:+.0f}c_mhz".replace("+", "").replace("-", "m") + f" = {value:.6g}"
+              for temp, value in temps.items()]
+    return lines + [f"drift_supply_pct = {measure.spread_pct(supply, filterbench.TRIM_VOLTS):.4g}",
+                    f"drift_temp_pct = {measure.spread_pct(temps, filterbench.TRIM_TEMP):.4g}"]
+
+
+# The block deck is parsed once, so the nine points cost little more than
+# their small-signal runs.
 def pvt_bench(filter_, header, netlist, vdd):
-    """The code searched on the transistors at 27 C and 1.8 V, the model at the corner."""
+    """The code searched on the transistors at 27 C and 1.8 V, the model over temperature and supply."""
     code, _ = filter_.search()
-    found = modelbench.measure_blocks(header, netlist, code, vdd, filter_.folder)
-    figures = band(found, filter_.folder, "model_ac")
-    return [f"trim_code = {code}"] + [f"{key} = {value:.5g}" for key, value in figures.items()]
+    lines = [f"trim_code = {code}"]
+    f0 = {}
+    with modelbench.Blocks(header, netlist, code, filterbench.TRIM_VOLTS, filter_.folder) as blocks:
+        for temp in filterbench.DRIFT_TEMPS:
+            for volts in filterbench.DRIFT_SUPPLY:
+                name = point_name(temp, volts)
+                figures = band(blocks.measure(volts, temp), filter_.folder, f"model_{name}")
+                f0[(temp, volts)] = figures["f0_mhz"]
+                lines += [f"{name}_{key} = {value:.5g}" for key, value in figures.items()]
+    return lines + drift_lines(f0)
 
 
 def im3_bench(filter_, header, netlist, vdd):
     """IM3 of the model against tone amplitude and spacing, with the third-order terms measured."""
     code, _ = filter_.search()
-    found = modelbench.measure_blocks(header, netlist, code, vdd, filter_.folder, third_order=True)
+    found = modelbench.measure_blocks(header, netlist, code, vdd, filter_.temp, filter_.folder, third_order=True)
     (filter_.folder / "model_params.txt").write_text(
         "\n".join(f"{key} = {value:.9g}" for key, value in found.items()) + "\n")
     lines = [f"trim_code = {code}"]
@@ -105,7 +130,7 @@ def main(argv):
     try:
         if abs(temp - filterbench.TRIM_TEMP) > 0.01 or abs(vdd - filterbench.TRIM_VOLTS) > 1e-6:
             raise MeasureError(f"the code sweep runs at 27 C and 1.8 V, not {temp:g} C and {vdd:g} V")
-        lines = codes_bench(header, netlist, vdd, folder)
+        lines = codes_bench(header, netlist, vdd, temp, folder)
     except MeasureError as error:
         print(f"error: model codes sweep: {error}", file=sys.stderr)
         return 1
@@ -127,13 +152,23 @@ def corner_name(process, temp, vdd):
     return f"{process}_{'m' if temp < 0 else ''}{abs(temp)}_{round(vdd * 100)}"
 
 
+def model_cells():
+    """The cells of the sign-off's model bench, so the sweeps simulate the same netlists."""
+    with open(ROOT / "signoff/parts/filter.toml", "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    for bench in benches:
+        if bench.get("name") == "model":
+            return bench["cell"]
+    raise MeasureError("signoff/parts/filter.toml holds no model bench")
+
+
 def configuration():
     """The sweeps' signoff configuration: the cells, three benches and every corner."""
     lines = ["# Written by python3 -m tonepass.modelsweep config; model sweeps outside sign-off",
              'kind = "models"', 'kit  = "sky130"',
              'include = ["signoff/parts/ota.toml", "signoff/parts/bias.toml"]', "",
              "[models]", 'no_liberty = "an analog filter with no logic cell"', ""]
-    cells = '["ota_diso", "ota_sido", "ind_float", "bias_core", "bias_trim", "vcm_ref", "buffer"]'
+    cells = "[" + ", ".join(f'"{cell}"' for cell in model_cells()) + "]"
     for mode in ("codes", "pvt", "im3"):
         lines += ["[[bench]]", f'name    = "model_{mode}"', f'command = "python3 -m tonepass.modelsweep {mode}"',
                   f"cell    = {cells}", "minutes = 60", ""]
@@ -195,7 +230,11 @@ def tables(runs, out, benches=tuple(TABLES)):
                 for code in range(16):
                     rows.append([process, code, *[values[f"code{code}_{key}"] for key in BAND_FIGURES]])
             elif bench == "model_pvt":
-                rows.append([process, temp, vdd, int(values["trim_code"]), *[values[key] for key in BAND_FIGURES]])
+                for temp in filterbench.DRIFT_TEMPS:
+                    for vdd in filterbench.DRIFT_SUPPLY:
+                        name = point_name(temp, vdd)
+                        rows.append([process, temp, vdd, int(values["trim_code"]),
+                                     *[values[f"{name}_{key}"] for key in BAND_FIGURES]])
             else:
                 for amplitude in AMPLITUDES_MVPP:
                     rows.append([process, temp, vdd, int(values["trim_code"]), amplitude, NOMINAL_KHZ,
@@ -204,24 +243,69 @@ def tables(runs, out, benches=tuple(TABLES)):
                     rows.append([process, temp, vdd, int(values["trim_code"]), NOMINAL_MVPP, spacing,
                                  values[f"im3_{spacing}khz_dbc"]])
         path = out / f"{bench.split('_')[1]}.csv"
-        with open(path, "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(header)
-            writer.writerows(rows)
+        write_csv(path, header, rows)
         written.append(path)
     return written
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+# ----------------------------------------------------------------------------
+# Fixed-code drift beside the transistors
+# ----------------------------------------------------------------------------
+
+# the drift bench runs at the locked corners, the model sweep at each process
+# with its passives, both searching the code at 27 C and 1.8 V
+DRIFT_CORNERS = {"tt": "tt", "ss": "slow", "ff": "fast"}
+DRIFT_FIGURES = ("trim_code", "f0_1v62_mhz", "f0_1v80_mhz", "f0_1v98_mhz", "f0_m40c_mhz", "f0_27c_mhz",
+                 "f0_105c_mhz", "drift_supply_pct", "drift_temp_pct")
+
+
+def side_by_side(model_runs, drift_runs):
+    """Rows of figure, then model and transistors at tt, ss and ff, from the two sweeps' run folders."""
+    columns = []
+    for process, corner in DRIFT_CORNERS.items():
+        logs = [Path(model_runs) / corner_name(process, 27, 1.8) / "command.log",
+                Path(drift_runs) / corner / "command.log"]
+        missing = [str(log) for log in logs if not log.is_file()]
+        if missing:
+            raise MeasureError(f"no run at {', '.join(missing)}")
+        model, transistors = (printed(log) for log in logs)
+        for values, log in zip((model, transistors), logs):
+            absent = [key for key in DRIFT_FIGURES if key not in values]
+            if absent:
+                raise MeasureError(f"{log} prints no {', '.join(absent)}")
+        columns += [model, transistors]
+    return [[key, *[values[key] for values in columns]] for key in DRIFT_FIGURES]
+
+
+def drift_table(model_runs, drift_runs, path):
+    header = ["figure", *[f"{process}_{source}" for process in DRIFT_CORNERS for source in ("model", "transistors")]]
+    rows = side_by_side(model_runs, drift_runs)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    write_csv(path, header, rows)
+    return rows
 
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["config"]:
         print(configuration())
         sys.exit(0)
-    if len(sys.argv) >= 4 and sys.argv[1] == "tables":
-        try:
+    try:
+        if len(sys.argv) >= 4 and sys.argv[1] == "tables":
             for path in tables(sys.argv[2], sys.argv[3], sys.argv[4:] or tuple(TABLES)):
                 print(path)
-        except (MeasureError, KeyError, OSError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            sys.exit(1)
-        sys.exit(0)
+            sys.exit(0)
+        if len(sys.argv) == 5 and sys.argv[1] == "drift":
+            for row in drift_table(*sys.argv[2:]):
+                print(",".join(f"{value:g}" if isinstance(value, float) else str(value) for value in row))
+            sys.exit(0)
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
     sys.exit(main(sys.argv))

@@ -68,6 +68,11 @@ class Session:
 
     def close(self):
         if self.process.poll() is None:
+            # the elapsed time goes to the log for the bench time table
+            try:
+                self.send(["rusage"])
+            except SimulationError:
+                pass
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
             try:

@@ -10,15 +10,20 @@ from pathlib import Path
 
 from .measure import MeasureError
 
-CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast", "ss_cold_high_supply", "ss_hot_low_supply")
 PLACES = (*CORNERS, "slow mismatch", "fast mismatch")
 MARKERS = {".md": ("<!-- results begin -->", "<!-- results end -->"),
            ".rst": (".. results begin", ".. results end")}
 
-# Every bench that holds ind_float simulates its extracted layout, which the
-# run's cells.spice holds, while signoff's values.csv names every netlist
+# Every bench that holds an inductor simulates its extracted layout, which
+# the run's cells.spice holds, while signoff's values.csv names every netlist
 # "schematic"; the table says what was simulated.
-NETLIST = "with ind_float extracted (capacitance only) and every other block on its schematic"
+NETLIST = ("with the inductors ind_float and ind_ground extracted (capacitance only, parallel units merged) in the filter "
+           "and every other block on its schematic")
+
+# what each bench simulates
+SOURCES = {"model": "model", "startup": "schematic, bias blocks and their loads"}
+FILTER = "schematic, inductors extracted"
 
 
 def limits(*paths):
@@ -73,16 +78,17 @@ def cells(found, name):
 
 
 def table(found, rows, run, netlist):
-    lines = [f"| Row | Limit | {' | '.join(PLACES)} | Unit |", "|---" * (len(PLACES) + 3) + "|"]
+    lines = [f"| Row | Limit | {' | '.join(PLACES)} | Unit | Source |", "|---" * (len(PLACES) + 4) + "|"]
     for name, row in rows.items():
-        lines.append(f"| {name} | {bound_text(row)} | {' | '.join(cells(found, name))} | {row.get('unit', '')} |")
+        lines.append(f"| {name} | {bound_text(row)} | {' | '.join(cells(found, name))} | {row.get('unit', '')} "
+                     f"| {source(row)} |")
     return "\n".join([f"Figures from `{run}`, {netlist}; an empty cell was not run or not measured.", "", *lines])
 
 
-# The model bench's rows are the Verilog-A model's, every other row the
-# transistors', with the drawn core extracted.
-def source(name):
-    return "model" if name.startswith("model") else "schematic, extracted core"
+# The model bench's rows are the Verilog-A model's, the startup bench's the
+# bias blocks' alone, and every other row the whole filter's.
+def source(row):
+    return SOURCES.get(row["figure"].split(".", 1)[0], FILTER)
 
 
 def table_rst(found, rows, run, netlist):
@@ -92,7 +98,7 @@ def table_rst(found, rows, run, netlist):
              ".. list-table::", "   :header-rows: 1", "",
              "   * - " + "\n     - ".join(header)]
     for name, row in rows.items():
-        entries = [name, bound_text(row), *cells(found, name), row.get("unit", ""), source(name)]
+        entries = [name, bound_text(row), *cells(found, name), row.get("unit", ""), source(row)]
         lines.append("   * - " + "\n     - ".join(entries).replace("- \n", "-\n"))
     return "\n".join(lines)
 

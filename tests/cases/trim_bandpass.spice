@@ -5,10 +5,10 @@
 
 * Two noiseless integrators of cap and gm form a second-order band-pass,
 * band / (in - vcm) = k w0 s / (s^2 + s w0 / q + w0^2), with w0 = gm / cap and
-* gm = gm0 + gmstep * code. So f0 = 0.7958 MHz (1 + 0.025 code), code 9 gives
-* 0.9748 MHz and the search picks it, and the midband gain is k q = 1.6
+* gm = gm0 + gmstep * code. So f0 = 0.7958 MHz (1 + 0.025 code), code 10 gives
+* 0.9947 MHz and the search picks it, and the midband gain is k q = 1.6
 * (4.082 dB). Behavioural sources make no noise, so the output noise is the
-* 10 kOhm source resistor's 4kTR shaped by the response, 10.07 uV rms over
+* 10 kOhm source resistor's 4kTR shaped by the response, 10.15 uV rms over
 * 0.5 to 2 MHz referred to the input. The trim pins are read against 0.9 V,
 * VCM is half the supply and rsupply alone draws supply current.
 

@@ -8,12 +8,12 @@
 * first-order high-pass of gtilt / ctilt (1.91 MHz) tilts the output. The
 * 0.95 and 1.05 MHz tones sit on opposite slopes of the band, and the tilt
 * raises the upper product against its tone and lowers the lower one. Code 9
-* (f0 0.9809 MHz) is picked, where the tones read 10.623 and 8.228 dB and the
-* products -40.114 dBc (lower) and -38.799 dBc (upper, the worse). At the
-* neighbouring code 10 the worse product reads -38.556 dBc.
+* (f0 1.0168 MHz) is picked, where the tones read 8.380 and 10.617 dB and the
+* products -39.993 dBc (lower) and -38.574 dBc (upper, the worse). At the
+* neighbouring code 8 the worse product reads -38.897 dBc.
 
 .subckt tonepass vdd vss in out vcm trim3 trim2 trim1 trim0
-.param cap = 10p  gm0 = 50u  gmstep = 1.25u  q = 8  k = 1  rsupply = 15k
+.param cap = 10p  gm0 = 41u  gmstep = 2.5u  q = 8  k = 1  rsupply = 15k
 .param c1 = 1  c3 = 2.5  gtilt = 120u  ctilt = 10p  lowpass = 0
 
 evcm   vcm vss vdd vss 0.5

@@ -10,10 +10,10 @@
 * raises the lower product against its tone and lowers the upper one. Code 10
 * (f0 0.9884 MHz) is picked, where the tones read 9.514 and 8.270 dB and the
 * products -38.384 dBc (lower, the worse) and -39.814 dBc (upper). At the
-* neighbouring code 9 the worse product reads -38.570 dBc.
+* neighbouring code 11 the worse product reads -38.953 dBc.
 
 .subckt tonepass vdd vss in out vcm trim3 trim2 trim1 trim0
-.param cap = 10p  gm0 = 50u  gmstep = 1.25u  q = 8  k = 1  rsupply = 15k
+.param cap = 10p  gm0 = 37.5u  gmstep = 2.5u  q = 8  k = 1  rsupply = 15k
 .param c1 = 1  c3 = 2.5  gtilt = 30u  ctilt = 10p  lowpass = 1
 
 evcm   vcm vss vdd vss 0.5

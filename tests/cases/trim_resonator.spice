@@ -12,7 +12,7 @@
 * 0.216 mW.
 
 .subckt tonepass vdd vss in out vcm trim3 trim2 trim1 trim0
-.param cap = 10p  gm0 = 50u  gmstep = 1.25u  q = 9  k = 0.8  rsupply = 15k
+.param cap = 10p  gm0 = 32u  gmstep = 3.25u  q = 9  k = 0.8  rsupply = 15k
 
 evcm   vcm vss vdd vss 0.5
 rsup   vdd vss {rsupply}

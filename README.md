@@ -17,65 +17,83 @@ The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, the
 every corner, the trim table, the typical curves and the behavioural model's agreement.
 
 ```
-           +------+   n1                  nm                n3     +--------+
- IN  ----->| Gin  |---+----+--[ L2: VDTA + CL2 ]--+--||C2||--+------| buffer |----> OUT (2 pF)
+     Cin   +------+   n1                  nm                n3     +--------+
+ IN --||---| Gin  |---+----+--[ L2: VDTA + CL2 ]--+--||C2||--+------| buffer |----> OUT (2 pF)
  (10k src) +------+   |    |                      |          |     +--------+
                      Gs   C1   L1: VDTA+CL1       |    C3   L3: VDTA+CL3   Gl
                       |    |    |                           |    |          |
                      VCM  VSS  VCM                         VSS  VCM        VCM
  TRIM[3:0] --> bias_trim <-- bias_core (beta multiplier, res_high_po, start-up)
                   |-------> tail currents of Gin Gs Gl and the six VDTA stages, buffer
- vcm_ref (res_high_po divider, 50 pF MIM) --> VCM
+ vcm_ref (replica of the OTA input pair on the tree, 120k and 50 pF) --> VCM
 ```
 
 ## 1. Results
 
 The table below is written by `make results` from the last whole sign-off run. Every figure is
 taken after trim, with the code chosen at 27 C and 1.8 V on the same corner and mismatch sample.
-Every filter figure comes from the floating inductor ind_float drawn and extracted (capacitance
-only) in the filter, with every other block on its transistor schematic.
+Every filter figure comes from the three inductors drawn and extracted (capacitance only, with
+the parallel units of the extraction merged) in the filter, with every other block on its
+transistor schematic.
 
 <!-- results begin -->
-Figures from `signoff run signoff/tonepass.toml`, with ind_float extracted (capacitance only) and every other block on its schematic; an empty cell was not run or not measured.
+Figures from `signoff run signoff/tonepass.toml`, with the inductors ind_float and ind_ground extracted (capacitance only, parallel units merged) in the filter and every other block on its schematic; an empty cell was not run or not measured.
 
-| Row | Limit | tt | slow | fast | slow mismatch | fast mismatch | Unit |
-|---|---|---|---|---|---|---|---|
-| f0 | 0.9 to 1.1 | 0.994 | 1.047 | 0.9893 |  |  | MHz |
-| f0_mismatch | 0.9 to 1.1 |  |  |  | 1.055 | 0.967 | MHz |
-| f0_stretch | 0.95 to 1.05 (stretch) | 0.994 | 1.047 | 0.9893 |  |  | MHz |
-| gain | -7.5 to -4.5 | -6.308 | -6.602 | -6.039 |  |  | dB |
-| reject_500k | at least 30 | 41.5 | 43.26 | 42.12 |  |  | dB |
-| reject_2m | at least 30 | 38.01 | 35.37 | 38.57 |  |  | dB |
-| noise | at most 150 | 104.5 | 84.43 | 128.7 |  |  | uV |
-| im3 | at most -40 | -50.93 | -44.41 | -47.83 |  |  | dBc |
-| im3_stretch | at most -46 (stretch) | -50.93 | -44.41 | -47.83 |  |  | dBc |
-| function_tt | -7.5 to -4.5 | -6.311 |  |  |  |  | dB |
-| function | -7.5 to -4.5 | -6.311 | -6.712 | -6.062 |  |  | dB |
-| stability | at most -40 | -59.73 | -64.22 | -57.35 |  |  | dB |
-| power | at most 1.2 | 0.9831 |  |  |  |  | mW |
-| settle | at most 20 | 11.05 | 14.81 | 10.62 |  |  | us |
-| startup | at most 1 | 0.00264 | 0.003737 | 5.14e-05 |  |  | % |
-| model_f0 | at most 2 | 0.01194 | 0.00252 | 0.02451 |  |  | % |
-| gain_mismatch | -7.5 to -4.5 |  |  |  | -7.152 | -6.586 | dB |
-| reject_500k_mismatch | at least 30 |  |  |  | 40.32 | 40.17 | dB |
-| reject_2m_mismatch | at least 30 |  |  |  | 34.92 | 37.75 | dB |
-| ripple_mismatch | at most 2 |  |  |  | 1.444 | 1.757 | dB |
-| ripple | at most 2 | 0.8155 | 0.5983 | 1.078 |  |  | dB |
-| im3_neighbour | at most -40 | -53.87 | -52.55 | -40.61 |  |  | dBc |
-| model_gain | -7.5 to -4.5 | -6.269 | -6.569 | -5.985 |  |  | dB |
-| model_ripple | at most 2 | 0.817 | 0.6116 | 1.066 |  |  | dB |
+| Row | Limit | tt | slow | fast | ss_cold_high_supply | ss_hot_low_supply | slow mismatch | fast mismatch | Unit | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| f0 | 0.9 to 1.1 | 0.9809 | 1.015 | 1.032 | 1.02 | 0.9661 |  |  | MHz | schematic, inductors extracted |
+| f0_mismatch | 0.9 to 1.1 |  |  |  |  |  | 1.054 | 1.053 | MHz | schematic, inductors extracted |
+| f0_stretch | 0.95 to 1.05 (stretch) | 0.9809 | 1.015 | 1.032 | 1.02 | 0.9661 |  |  | MHz | schematic, inductors extracted |
+| gain | -7.5 to -4.5 | -6.556 | -6.602 | -6.579 | -6.452 | -7.601 |  |  | dB | schematic, inductors extracted |
+| reject_500k | at least 30 | 35.71 | 36.74 | 36.02 | 36.76 | 35.65 |  |  | dB | schematic, inductors extracted |
+| reject_2m | at least 30 | 38.71 | 37 | 36.55 | 36.86 | 38.51 |  |  | dB | schematic, inductors extracted |
+| noise | at most 150 | 105.8 | 84.71 | 132 | 84.6 | 127.5 |  |  | uV | schematic, inductors extracted |
+| im3 | at most -40 | -47.12 | -50.12 | -45.94 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
+| im3_stretch | at most -46 (stretch) | -47.12 | -50.12 | -45.94 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
+| function_tt | -7.5 to -4.5 | -7.123 |  |  |  |  |  |  | dB | schematic, inductors extracted |
+| function | -7.5 to -4.5 | -7.123 | -7.057 | -7.146 | -6.887 | -8.005 |  |  | dB | schematic, inductors extracted |
+| stability | at most -40 | -58.52 | -58.14 | -55.9 | -57.89 | -53.18 |  |  | dB | schematic, inductors extracted |
+| power | at most 1.2 | 1.104 |  |  |  |  |  |  | mW | schematic, inductors extracted |
+| settle | at most 20 | 12.25 | 16.09 | 12.03 | 14.76 | 13.35 |  |  | us | schematic, bias blocks and their loads |
+| startup | at most 1 | 0.008593 | 0.01037 | 0.0009365 | 0.01009 | 0.003507 |  |  | % | schematic, bias blocks and their loads |
+| model_f0 | at most 2 | 0.003128 | 0.0342 | 0.01656 | 0.001526 | 0.09926 |  |  | % | model |
+| gain_mismatch | -7.5 to -4.5 |  |  |  |  |  | -7.088 | -6.985 | dB | schematic, inductors extracted |
+| reject_500k_mismatch | at least 30 |  |  |  |  |  | 35.64 | 35.52 | dB | schematic, inductors extracted |
+| reject_2m_mismatch | at least 30 |  |  |  |  |  | 34.94 | 35.32 | dB | schematic, inductors extracted |
+| ripple_mismatch | at most 2 |  |  |  |  |  | 1.984 | 2.434 | dB | schematic, inductors extracted |
+| ripple | at most 2 | 1.631 | 1.398 | 1.973 | 1.463 | 1.989 |  |  | dB | schematic, inductors extracted |
+| im3_neighbour | at most -40 | -53.05 | -43.58 | -50.03 | -46.54 | -34.42 |  |  | dBc | schematic, inductors extracted |
+| psrr | at least 30 | 28.65 | 26.29 | 29.4 | 29.11 | 22.4 |  |  | dB | schematic, inductors extracted |
+| psrr_mismatch | at least 30 |  |  |  |  |  | 25.73 | 28.88 | dB | schematic, inductors extracted |
+| psrr_goal | at least 40 (stretch) | 28.65 | 26.29 | 29.4 | 29.11 | 22.4 |  |  | dB | schematic, inductors extracted |
+| input_low_gain | -7.5 to -4.5 | -6.556 | -6.602 | -6.579 | -6.452 | -7.601 |  |  | dB | schematic, inductors extracted |
+| input_high_gain | -7.5 to -4.5 | -6.556 | -6.602 | -6.579 | -6.452 | -7.601 |  |  | dB | schematic, inductors extracted |
+| blocker | -1 to 1 | -0.03865 | -0.1677 | -0.04098 | -0.1736 | 0.06329 |  |  | dB | schematic, inductors extracted |
+| blocker_product | at most -40 (stretch) | -28.5 | -29.47 | -26.12 | -28.53 | -32.38 |  |  | dBc | schematic, inductors extracted |
+| drift_supply | at most 1 | 0.4473 | 0.7211 | 0.2916 |  |  |  |  | % | schematic, inductors extracted |
+| drift_temp | at most 6 | 0.2929 | 4.357 | 3.771 |  |  |  |  | % | schematic, inductors extracted |
+| model_gain | -7.5 to -4.5 | -6.526 | -6.586 | -6.541 | -6.43 | -7.553 |  |  | dB | model |
+| model_ripple | at most 2 | 1.612 | 1.41 | 1.909 | 1.453 | 2.021 |  |  | dB | model |
 <!-- results end -->
 
 The rows model_f0, model_gain and model_ripple are the Verilog-A model's, built from block
 measurements on the same netlists at the same corner and code; every other row is the
-transistors'. The model agrees with the transistors on f0 within 0.025 % at every corner. The
-f0_stretch row at slow (1.047 MHz) and the im3_stretch row at slow (-44.4 dBc) show how the
-slow corner trims: code 13 was chosen there, 1.96 % above the 0.982 MHz target at 27 C, and at
--40 C and 1.62 V f0 is a further 4.6 % higher. At the neighbouring code 12 the IM3 at slow is
--52.5 dBc. The IM3 at fast at the neighbouring code 1 (-40.6 dBc) is the nearest to its limit.
-The drawn floating inductor meets its loss row at every corner on its own configuration
-(-0.008, +0.308 and -0.348 %) with DRC, LVS and extraction clean. Both configurations end
-SIGNOFF PASS.
+transistors'. Three rows of the specification are missed at ss_hot_low_supply, the slow part
+at 105 C and 1.62 V, which the locked limits now hold as a corner: im3 (-34.2 dBc against
+-40 dBc), gain (-7.60 dB against -7.5 dB) and function (-8.00 dB). Of the project's own rows,
+the supply rejection of 30 dB is missed at every corner (22.4 to 29.4 dB), and the ripple over
+mismatch on 9 of 40 samples (worst 2.43 dB at fast). f0 holds its row at every corner, with
+1.020 MHz at ss_cold_high_supply where the earlier reference gave 1.114 MHz, and at a fixed
+code it moves at most 0.72 % over the supply and 4.36 % over temperature (drift rows). The
+input range rows and the blocker row are met wherever the gain row is. doc/goals.rst gives
+each miss with its analysis and attempts, and `signoff/pending` lists them.
+
+The drawn inductors meet their loss rows on their own configurations at every corner but one:
+ind_float gives -0.165, +0.095, -0.371, -0.069 and +0.386 %, and ind_ground -0.174, +0.224,
+-0.044 and +0.529 % at tt, slow, ss_cold_high_supply and ss_hot_low_supply, while at fast
+its block bench finds a second operating point of the cell (doc/goals.rst, section 1.5).
+ind_float ends SIGNOFF PASS, and tonepass and ind_ground end SIGNOFF OPEN, with every
+failure on the open list.
 
 ## 2. Set-up
 
@@ -87,11 +105,14 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` writes the leaf netlists from xschem, draws the floating inductor with Magic,
-compiles the Verilog-A model with OpenVAF, runs the Python tests, and runs `signoff run` on every configuration in `signoff/`: the filter
-(`tonepass.toml`) and the drawn floating inductor (`ind_float.toml`, with DRC, LVS, extraction
-and its loss row). The sign-off tool `signoff` is a tool the project needs, as are ngspice,
-OpenVAF, xschem, Magic, netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off;
+`make test` writes the leaf netlists from xschem, draws both inductors with Magic and merges
+the parallel units of their extraction, compiles the Verilog-A model with OpenVAF, runs the
+Python tests, and runs `signoff run` on every configuration in `signoff/`: the filter
+(`tonepass.toml`) and the drawn floating and grounded inductors (`ind_float.toml` and
+`ind_ground.toml`, each with DRC, LVS, extraction, its planted layout fault and its loss
+row). The whole of it takes about 35 minutes on eight cores (doc/bench_time.rst). The
+sign-off tool `signoff` is a tool the project needs, as are ngspice, OpenVAF, xschem, Magic,
+netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which
 holds every unmet row and every part not built yet.
 
@@ -102,9 +123,9 @@ The top cell `tonepass` (spice/tonepass.spice) has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IN | input | tone, DC at VCM, from a 10 kOhm source |
+| IN | input | tone from a 10 kOhm source, AC-coupled; its DC level anywhere from VCM - 0.3 V to VCM + 0.3 V |
 | OUT | output | band-pass output, about VCM - 0.6 V DC, drives 2 pF |
-| VCM | output | reference for the source's DC level, drives gates only |
+| VCM | output | the filter's reference, about 0.7 to 0.85 V from VSS, drives gates only |
 | TRIM3 to TRIM0 | input | static trim code, CMOS levels |
 
 ## 4. Layout of the project
@@ -114,9 +135,9 @@ The project keeps one folder a view.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: ota_diso, ota_sido, bias_core, bias_trim, vcm_ref, buffer, and their generators |
-| layout/ | the Magic drawing script of ind_float and the script of its picture |
+| layout/ | the Magic drawing scripts of ind_float and ind_ground, the procedures that both use, and the script of their pictures |
 | model/ | the Verilog-A model of the filter |
-| spice/ | hand-written levels above: vdta, ind_ground, ind_float, tonepass |
+| spice/ | hand-written levels above: ind_ground, ind_float, tonepass |
 | benches/ | plain ngspice decks of the block benches and the start-up bench |
 | tonepass/ | measurement, trimmed filter benches, model bench and sweeps, ngspice driver, ladder sizing model, datasheet plots |
 | signoff/ | sign-off configuration, the locked limits and the open list |
@@ -130,14 +151,17 @@ The targets below run from the project root.
 | Target | Runs |
 |---|---|
 | `make netlist` | leaf netlists from xschem into build/netlist/ |
-| `make sim` | every trimmed bench and the start-up bench at tt, printing their figures |
+| `make sim` | the start-up bench and the trimmed benches ac, drift, im3, blocker and function, each once at tt with no mismatch, naming each as it starts (about 15 minutes) |
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make results` | the results table of this file from the last sign-off run |
 | `make sizing` | the ladder sizing model's tables |
 | `make im3-long` | the im3 bench with twice the settling (outside CI) |
 | `make ota-benches`, `make bias-benches` | block benches at tt, slow and fast (outside CI) |
-| `make layout`, `make picture` | the GDS of ind_float, and its picture in doc/images/ |
+| `make layout`, `make picture` | the GDS of ind_float and ind_ground, and their pictures in doc/images/ |
 | `make ac-mismatch-100` | the ac bench on 100 mismatch samples at slow and fast, with its spread (outside CI) |
+| `make ac-mismatch-extremes` | the same at ss_hot_low_supply and ss_cold_high_supply, where f0 is lowest and highest (outside CI) |
+| `make drift`, `make noise-shares` | f0 at a fixed code over supply and temperature, and each stage's share of the noise, at tt, slow and fast (outside CI) |
+| `make timetable` | the bench time table in doc/bench_time.rst from the last sign-off run |
 | `make trim-span` | every code's f0 at 27 C and 1.8 V on each process (outside CI) |
 | `make crossings` | each block's shortest bench and the trimmed ac bench at the four crossed corners (outside CI) |
 | `make model` | the Verilog-A model, compiled with OpenVAF into build/model/ |
@@ -146,7 +170,10 @@ The targets below run from the project root.
 
 ## 6. Open items
 
-The list `signoff/pending`, which CI prints, holds the project's own design goals that are
-still missed, each with its best figure and its attempts (doc/goals.rst). Every row, part and
-fault of the specification is built, and every binding row is met. The IM3 stretch row, which
-gates nothing, is missed at slow and stands on that list.
+The list `signoff/pending`, which CI prints, holds every row still missed and every part not
+built yet, each with its best figure and its attempts (doc/goals.rst). Three rows of the
+specification are missed at ss_hot_low_supply (im3, gain and function), so not every binding
+row is met. The project's own rows that are missed are the supply rejection, the ripple over
+mismatch, the IM3 at the neighbour code and the two input rows at ss_hot_low_supply, the
+model's rows there, and the grounded inductor's loss at fast. The automatic tuning mode,
+power-down and the whole macro's layout are not built yet.
