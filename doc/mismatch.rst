@@ -52,7 +52,8 @@ The trim codes keep one code spare at the top at slow.
 1.2 One hundred samples outside CI
 ==================================
 
-The 100-sample runs were made outside CI, one corner at a time, with
+The 100-sample runs at slow and fast are from the release before the reference and the input
+changed, and were not run again. They were made outside CI, one corner at a time, with
 ``signoff sim signoff/tonepass.toml ac --corner fast --samples 100 -j 6`` and the same at slow
 with ``-j 7``, and the spread was taken with ``python3 -m tonepass.spread`` on each run folder.
 ``make ac-mismatch-100`` runs both corners in one command.
@@ -87,7 +88,37 @@ the same sample of the sign-off run. The table holds the other 99. No trim searc
 run from 11 to 14 at slow and from 0 to 4 at fast. Code 15 is left spare at slow, and one
 fast sample of 99 uses code 0, within half a step of the target.
 
-1.3 Before the repairs
+1.3 The slow part's other two ends
+==================================
+
+The ac bench was run on 100 samples at ss_hot_low_supply and ss_cold_high_supply, where f0 is
+lowest and highest, with ``make ac-mismatch-extremes``. The run went at low priority beside
+the sign-off runs and was stopped before it reached ss_cold_high_supply, so that corner has no
+samples yet. At ss_hot_low_supply 96 of the 100 samples gave their figures. Sample 27 gave
+none: its session log stops after the second step of its trim search, with no error printed,
+and it was not run again. Samples 86 to 88 were still running when the run was stopped. The
+spread below was taken with ``python3 -m tonepass.spread
+build/runs/ac_mismatch_extremes/spec/ac`` and the figure names.
+
+==================  ==================  =======  =======  =======  =======  =======
+Corner              Figure              Samples  Min      Mean     Sigma    Max
+==================  ==================  =======  =======  =======  =======  =======
+ss_hot_low_supply   f0 (MHz)            96       0.950    0.970    0.011    0.992
+ss_hot_low_supply   gain (dB)           96       -8.70    -7.61    0.33     -6.77
+ss_hot_low_supply   ripple (dB)         96       1.45     1.97     0.24     2.73
+ss_hot_low_supply   rejection 0.5 MHz   96       34.8     35.7     0.4      36.9
+ss_hot_low_supply   rejection 2 MHz     96       36.7     38.3     0.7      39.7
+ss_hot_low_supply   noise (uVrms)       96       119.2    127.7    4.2      143.0
+ss_hot_low_supply   PSRR (dB)           96       19.6     22.2     0.7      23.5
+ss_hot_low_supply   trim code           96       12       13.16    0.64     15
+==================  ==================  =======  =======  =======  =======  =======
+
+f0 holds its row on every sample, with 0.050 MHz to spare at the lowest. The gain row is
+missed on 59 of the 96 samples and the ripple row on 38, as the nominal run at that corner
+misses the gain and sits at 1.99 dB of ripple. One sample (28) takes code 15, the top code,
+1.57 % above the target. The rejections and the noise hold their rows on every sample.
+
+1.4 Before the repairs
 ======================
 
 The previous 100-sample runs, before the reference pair and the terminations were repaired,

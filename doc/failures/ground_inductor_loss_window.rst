@@ -20,7 +20,7 @@ already highest. The drawn wiring adds about -0.36 % at fast and -0.23 % at ss_h
 
 **Fix.** The series resistor is removed and CL sits on z. A shunt of 14 res_high_po_0p35 units of
 L = 93 in series (1.31 MOhm at tt) runs from z to vss. Its term 1/(omega CL Rp) follows
-1/(R C), so it adds most at fast. The extracted loss is now -0.174, +0.104, -0.478, -0.144 and
+1/(R C), so it adds most at fast. With the bias and the trim target of that run, the extracted loss was -0.174, +0.104, -0.478, -0.144 and
 +0.347 % at tt, slow, fast, ss_cold_high_supply and ss_hot_low_supply, a spread of 0.83 %.
 
 **Source.** ``signoff run signoff/ind_ground.toml`` on the extracted layout, and the bench deck

@@ -13,7 +13,8 @@ L = CL/(gmx gmz). A constant-gm beta multiplier on res_high_po sets every transc
 centre frequency follows 1/(R C), and a 4-bit geometric trim chosen once at 27 C removes the
 process spread of R and C. A source follower drives the output pin.
 
-The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, the figures at
+The datasheet ("Tonepass: 1 MHz pilot-tone band-pass filter on SKY130") gives the ports, the
+operating conditions, the figures at
 every corner, the trim table, the typical curves and the behavioural model's agreement.
 
 ```
@@ -85,13 +86,15 @@ the supply rejection of 30 dB is missed at every corner (22.4 to 29.4 dB), and t
 mismatch on 9 of 40 samples (worst 2.43 dB at fast). f0 holds its row at every corner, with
 1.020 MHz at ss_cold_high_supply where the earlier reference gave 1.114 MHz, and at a fixed
 code it moves at most 0.72 % over the supply and 4.36 % over temperature (drift rows). The
-input range rows and the blocker row are met wherever the gain row is. doc/goals.rst gives
+input range rows and the blocker row are met wherever the gain row is. "Rows and goals still
+missed" gives
 each miss with its analysis and attempts, and `signoff/pending` lists them.
 
 The drawn inductors meet their loss rows on their own configurations at every corner but one:
 ind_float gives -0.165, +0.095, -0.371, -0.069 and +0.386 %, and ind_ground -0.174, +0.224,
 -0.044 and +0.529 % at tt, slow, ss_cold_high_supply and ss_hot_low_supply, while at fast
-its block bench finds a second operating point of the cell (doc/goals.rst, section 1.5).
+its block bench finds a second operating point of the cell ("Rows and goals still missed",
+section 1.5).
 ind_float ends SIGNOFF PASS, and tonepass and ind_ground end SIGNOFF OPEN, with every
 failure on the open list.
 
@@ -110,7 +113,7 @@ the parallel units of their extraction, compiles the Verilog-A model with OpenVA
 Python tests, and runs `signoff run` on every configuration in `signoff/`: the filter
 (`tonepass.toml`) and the drawn floating and grounded inductors (`ind_float.toml` and
 `ind_ground.toml`, each with DRC, LVS, extraction, its planted layout fault and its loss
-row). The whole of it takes about 35 minutes on eight cores (doc/bench_time.rst). The
+row). The whole of it takes about 35 minutes on eight cores ("Bench costs"). The
 sign-off tool `signoff` is a tool the project needs, as are ngspice, OpenVAF, xschem, Magic,
 netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which
@@ -161,7 +164,7 @@ The targets below run from the project root.
 | `make ac-mismatch-100` | the ac bench on 100 mismatch samples at slow and fast, with its spread (outside CI) |
 | `make ac-mismatch-extremes` | the same at ss_hot_low_supply and ss_cold_high_supply, where f0 is lowest and highest (outside CI) |
 | `make drift`, `make noise-shares` | f0 at a fixed code over supply and temperature, and each stage's share of the noise, at tt, slow and fast (outside CI) |
-| `make timetable` | the bench time table in doc/bench_time.rst from the last sign-off run |
+| `make timetable` | the bench time table of "Bench costs" from the last sign-off run |
 | `make trim-span` | every code's f0 at 27 C and 1.8 V on each process (outside CI) |
 | `make crossings` | each block's shortest bench and the trimmed ac bench at the four crossed corners (outside CI) |
 | `make model` | the Verilog-A model, compiled with OpenVAF into build/model/ |
@@ -171,7 +174,7 @@ The targets below run from the project root.
 ## 6. Open items
 
 The list `signoff/pending`, which CI prints, holds every row still missed and every part not
-built yet, each with its best figure and its attempts (doc/goals.rst). Three rows of the
+built yet, each with its best figure and its attempts ("Rows and goals still missed"). Three rows of the
 specification are missed at ss_hot_low_supply (im3, gain and function), so not every binding
 row is met. The project's own rows that are missed are the supply rejection, the ripple over
 mismatch, the IM3 at the neighbour code and the two input rows at ss_hot_low_supply, the
