@@ -517,6 +517,12 @@ signoff/ind_ground.toml``.
 At fast the grounded inductor's block bench finds a second operating point of the cell, with
 z near the supply; the filter itself has its intended operating point there (section 9).
 
+The power row is the specification's, at tt alone. The function bench of the sign-off run
+gives the supply power at every corner: 1.10, 0.94, 1.19, 1.14 and 1.53 mW at tt, slow, fast,
+ss_cold_high_supply and ss_hot_low_supply (schematic, both inductors extracted). The bias
+raises every tree current with temperature to hold gm, by 1.68 times at ss_hot_low_supply,
+where the power passes the 1.2 mW of the specification's typical point.
+
 5. Trim
 =======
 

@@ -152,7 +152,11 @@ The goals below are from the earlier releases and have had no new design attempt
   two other ends are in "Passband over mismatch".
 * **OTA excess noise.** The OTAs' input noise is 5.3 times 4kT/gm (ota_diso) against the
   budget's 2.5, so L1 and L3 use the budget's 400 uS fallback for gmz.
-* **Trim step.** The largest step is about 4.7 % against about 4 %.
+* **Trim step.** The largest step is 4.92, 5.07 and 4.68 % at tt, slow and fast against
+  about 4 % (``make trim-span``, schematic with both inductors extracted).
+* **Power when hot.** The supply power is 1.10 mW at tt, the specification's only point, but
+  1.53 mW at ss_hot_low_supply in the function bench of the sign-off run, since the bias
+  raises every tree current 1.68 times there to hold gm.
 
 1.7 Met in this release
 =======================

@@ -113,7 +113,7 @@ the parallel units of their extraction, compiles the Verilog-A model with OpenVA
 Python tests, and runs `signoff run` on every configuration in `signoff/`: the filter
 (`tonepass.toml`) and the drawn floating and grounded inductors (`ind_float.toml` and
 `ind_ground.toml`, each with DRC, LVS, extraction, its planted layout fault and its loss
-row). The whole of it takes about 35 minutes on eight cores ("Bench costs"). The
+row). The whole of it took 22 min 37 s on eight cores with nothing else running ("Bench costs"). The
 sign-off tool `signoff` is a tool the project needs, as are ngspice, OpenVAF, xschem, Magic,
 netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which
