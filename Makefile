@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # The nominal run of each bench at tt, one after the other, with no mismatch
 # samples; each takes one to five minutes.
-QUICK := startup ac drift im3 blocker function
+QUICK := startup startup_input ac drift im3 blocker function
 
 sim: netlist extracted
 	@for bench in $(QUICK); do \

@@ -21,7 +21,9 @@ trim, chosen once at 27 C, removes the process spread. A source follower drives 
 
 IN is AC-coupled through a capacitive half divider to two input transconductors, so the
 source's DC level may lie anywhere within 0.3 V of VCM and a large blocker stays within their
-linear range. VCM is the gate voltage of a replica of the OTAs' input pair fed from the bias
+linear range. At power-up a switch shorts the divider's bias resistor while the VCM reference
+bypasses its own filter, so the divider charges from the reference's replica and not from the
+filtered VCM. VCM is the gate voltage of a replica of the OTAs' input pair fed from the bias
 tree, referred to VSS, and the bias carries a share of current that rises with temperature and
 a small supply correction, so f0 at a fixed code holds over the supply and temperature range.
 

@@ -377,3 +377,23 @@ open list until its part is. R29 and R32 are covered now.
        vector that no figure reads, and the drawn inductors simulated with their extraction's
        parallel units merged.
      - the time table in "Bench costs", rebuilt by ``make timetable``; tests/test_extracted.py.
+
+1.6 Faults found in the built filter
+====================================
+
+The faults below were found in the built filter, outside the reviews of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At slow, Rin charged the input divider from VCM after power-up, so VCM settled in 33.8 us.
+     - misses settle
+     - A switch shorts Rin during vcm_ref's bypass.
+     - the project's row settle_input at every corner.

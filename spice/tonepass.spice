@@ -13,7 +13,7 @@ xcore   iref vdd vss                                     bias_core
 xtrim   iref trim3 trim2 trim1 trim0
 +       ib_vcm ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x ib_l3z ib_l3x ib_buf
 +       vdd vss                                          bias_trim
-xvcm    vcm ib_vcm vdd vss                               vcm_ref
+xvcm    vcm ib_vcm vcm_bypass vdd vss                    vcm_ref
 
 * ----------------------------------------------------------------------------
 * Source end
@@ -27,9 +27,16 @@ xvcm    vcm ib_vcm vdd vss                               vcm_ref
 * and Cdiv halve the swing at Gin's gates, which keeps a 250 mVpp blocker
 * inside Gin's linear range, and two Gin copies make up the gain. Rin with the
 * divider's 3.6 pF puts the corner near 18 kHz.
+*
+* Through Rin alone the divider would charge from VCM for tens of us after
+* power-up and pull VCM down by 1 %. The switch shorts Rin while vcm_ref
+* bypasses its own filter, so the divider charges from the replica.
 xcin    gin in  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcdiv   gin vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xrin    gin vcm vss sky130_fd_pr__res_high_po w=0.35 l=2700
+* switch 1/0.5, gin within 8 mV of VCM as it rises and under 1 mV as it opens
+xrinsw  gin vcm_bypass vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xgina   gin vcm n1 ib_gin vdd vss                        ota_diso
 xginb   gin vcm n1 ib_gin vdd vss                        ota_diso
 xgs     vcm n1 n1 ib_gs vdd vss                          ota_diso

@@ -14,7 +14,7 @@ import pytest
 from scipy import constants, integrate, optimize
 
 from tonepass import filterbench, measure
-from tonepass.filterbench import TARGET_HZ, Trimmed
+from tonepass.filterbench import STARTUP_SIGNALS, TARGET_HZ, Trimmed
 from tonepass.measure import MeasureError
 from tonepass.ngspice import Session
 
@@ -250,14 +250,16 @@ def function(tmp_path_factory):
 # ----------------------------------------------------------------------------
 
 class Results:
-    """Writes the given text for each wrdata file named in a command batch and answers prints."""
+    """Writes the given text for each wrdata file named in a command batch, answers prints, keeps every command."""
 
     def __init__(self, folder, files, summary=None):
         self.folder = folder
         self.files = files
         self.summary = summary or {}
+        self.sent = []
 
     def send(self, commands):
+        self.sent += commands
         for command in commands:
             if command.startswith("wrdata "):
                 name = command.split()[1]
@@ -600,3 +602,126 @@ def test_function_common_mode(function):
     # VCM is half the supply, so it follows the supply ramp into its 1 % band
     assert function["vcm_settle_us"] == pytest.approx(0.99 * filterbench.RAMP_SECONDS * 1e6, abs=0.01)
     assert function["out_dc_v"] == pytest.approx(VDD / 2, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# startup_input bench, from written records
+# ----------------------------------------------------------------------------
+
+STARTUP_VCM  = 0.8
+STARTUP_STEP = 50e-9
+STARTUP_STOP = filterbench.STARTUP_SECONDS
+STARTUP_TIME = np.arange(0, STARTUP_STOP + STARTUP_STEP / 2, STARTUP_STEP)
+
+
+def operating_point():
+    """VCM and a distinct current for every bias output, as ngspice prints them."""
+    found = {"v(vcm)": STARTUP_VCM}
+    for index, vector in enumerate(STARTUP_SIGNALS.values()):
+        if vector != "v(vcm)":
+            found[vector.lower()] = (index + 1) * 1e-6
+    return found
+
+
+def entering(settle, sign=-1.0):
+    """A level that comes into its 1 % band at the given time from one side and reaches it 4 us later."""
+    deviation = 0.01 * np.clip((settle + 4e-6 - STARTUP_TIME) / 4e-6, 0, None)
+    return 1 + sign * np.minimum(deviation, 0.5)
+
+
+def sagging():
+    """A VCM in its band from 14 us, 1.5 % low from 20 to 30 us, and back in its band at 31.33 us."""
+    level = entering(14e-6)
+    level[(STARTUP_TIME >= 20e-6) & (STARTUP_TIME < 30e-6)] = 0.985
+    back = STARTUP_TIME >= 30e-6
+    level[back] = np.minimum(1.0, 0.985 + 0.015 * (STARTUP_TIME[back] - 30e-6) / 4e-6)
+    return level
+
+
+def record(shapes):
+    """A wrdata table of every start-up signal, each its operating point times its shape."""
+    reference = operating_point()
+    columns = []
+    for name, vector in STARTUP_SIGNALS.items():
+        shape = shapes.get(name, entering(10e-6))
+        columns += [STARTUP_TIME, reference[vector.lower()] * shape]
+    return "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in zip(*columns))
+
+
+def run_startup(tmp_path, low, high, summary=None):
+    files = {name: text for name, text in (("startup_low.txt", low), ("startup_high.txt", high)) if text is not None}
+    session = Results(tmp_path, files, operating_point() if summary is None else summary)
+    figures = filterbench.run_startup_input(Trimmed(session, tmp_path, 1.62, -40.0, ramped=True), 13)
+    return figures, session.sent
+
+
+@pytest.mark.parametrize("low, high, worst", [
+    ({"vcm": entering(14e-6), "ib_l2x": entering(18e-6)}, {"vcm": entering(12e-6), "iref": entering(21e-6)}, 21.0),
+    ({"vcm": entering(12e-6), "iref": entering(21e-6)}, {"vcm": entering(14e-6), "ib_l2x": entering(18e-6)}, 21.0)],
+    ids=["high end later", "low end later"])
+def test_settle_is_the_latest_signal_at_either_end(tmp_path, low, high, worst):
+    figures, _ = run_startup(tmp_path, record(low), record(high))
+    assert figures["settle_us"] == pytest.approx(worst, abs=1e-6)
+    ends = {"low": low, "high": high}
+    for end, shapes in ends.items():
+        later = 18.0 if "ib_l2x" in shapes else 21.0
+        assert figures[f"settle_{end}_us"] == pytest.approx(later, abs=1e-6)
+        assert figures[f"settle_{end}_currents_us"] == pytest.approx(later, abs=1e-6)
+        assert figures[f"settle_{end}_vcm_us"] == pytest.approx(14.0 if later == 18.0 else 12.0, abs=1e-6)
+
+
+def test_a_level_from_above_counts_too(tmp_path):
+    figures, _ = run_startup(tmp_path, record({"ib_buf": entering(16e-6, sign=1.0)}), record({}))
+    assert figures["settle_low_us"] == pytest.approx(16.0, abs=1e-6)
+
+
+# A VCM that enters its band and sags out of it again settles only when it is
+# back inside for good, as the divider's charge once pulled it.
+def test_a_sag_after_entry_counts_until_it_is_back(tmp_path):
+    figures, _ = run_startup(tmp_path, record({"vcm": sagging()}), record({}))
+    assert figures["settle_low_vcm_us"] == pytest.approx(30 + 4 / 3, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(30 + 4 / 3, abs=1e-6)
+
+
+def test_source_sits_at_either_end_of_the_input_range(tmp_path):
+    figures, sent = run_startup(tmp_path, record({}), record({}))
+    assert figures["vcm_op_v"] == pytest.approx(STARTUP_VCM)
+    assert figures["source_low_v"] == pytest.approx(STARTUP_VCM - 0.3)
+    assert figures["source_high_v"] == pytest.approx(STARTUP_VCM + 0.3)
+    levels = [command for command in sent if command.startswith("alter vemf dc") or command.startswith("tran ")]
+    assert levels == ["alter vemf dc = 0.5", f"tran 50n {STARTUP_STOP:g} 0 50n",
+                      "alter vemf dc = 1.1", f"tran 50n {STARTUP_STOP:g} 0 50n", "alter vemf dc = 0"]
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        run_startup(tmp_path, record({}), None)
+
+
+def test_a_garbled_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not a finite"):
+        run_startup(tmp_path, record({}).replace("e-", "e-x", 7), record({}))
+
+
+def test_a_short_record_fails(tmp_path):
+    text = "".join(" ".join(line.split()[:-2]) + "\n" for line in record({}).splitlines())
+    with pytest.raises(MeasureError, match="columns"):
+        run_startup(tmp_path, text, record({}))
+
+
+def test_a_missing_operating_point_fails(tmp_path):
+    summary = operating_point()
+    del summary[STARTUP_SIGNALS["ib_l1z"].lower()]
+    with pytest.raises(MeasureError, match="ib_l1z"):
+        run_startup(tmp_path, record({}), record({}), summary)
+
+
+def test_a_zero_operating_point_fails(tmp_path):
+    summary = operating_point() | {"v(vcm)": 0.0}
+    with pytest.raises(MeasureError, match="vcm reads 0"):
+        run_startup(tmp_path, record({}), record({}), summary)
+
+
+def test_a_level_outside_its_band_at_the_end_fails(tmp_path):
+    with pytest.raises(MeasureError, match="ib_gs: signal does not settle"):
+        run_startup(tmp_path, record({"ib_gs": np.full_like(STARTUP_TIME, 1.02)}), record({}))

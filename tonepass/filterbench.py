@@ -28,6 +28,7 @@ TONE_VOLTS = 12.5e-3       # 25 mVpp from the source EMF
 BLOCKER_VOLTS = 125e-3     # 250 mVpp beside the tone
 BLOCKERS_HZ = (2e6, 2.125e6)
 INPUT_OFFSETS = (-0.3, 0.3)  # source DC level against VCM
+SETTLE_BAND = 0.01
 WITNESS = ["@r.xwitness_r.rbody[temp]", "@m.xwitness_m.msky130_fd_pr__nfet_01v8_lvt[vth]", "v(vdd)"]
 SUPPLY_TOLERANCE = 1e-3
 # A new mismatch draw moves the witness threshold by millivolts. The same
@@ -77,6 +78,7 @@ csrcref  srcref 0 1u"""
 
 STEADY = {"supply": "", "trim3": "", "trim2": "", "trim1": "", "trim0": ""}
 RAMP_SECONDS = 10e-6
+RAMPED = ("function", "startup_input")
 
 
 def ramped(level):
@@ -85,8 +87,9 @@ def ramped(level):
 
 def deck(bench, header, netlist, root):
     """The deck text of a bench: models and leaf cells from signoff, the filter from spice/."""
+    ramps = {"supply": ramped("vsup"), **{f"trim{bit}": ramped(f"b{bit}*vsup") for bit in range(4)}}
     if bench == "function":
-        waves = {"supply": ramped("vsup"), **{f"trim{bit}": ramped(f"b{bit}*vsup") for bit in range(4)}}
+        waves = ramps
         # each tone is cancelled by its own negative copy, so both stop together at a zero crossing
         source = "\n".join([
             "vtone    emf1 vcm dc 0 ac 1 sin(0 {a} 1meg 40u)",
@@ -104,6 +107,11 @@ def deck(bench, header, netlist, root):
             f"vtone    emf1 vcm dc 0 ac 1 sin(0 {TONE_VOLTS} 1meg)",
             f"vblock1  emf2 emf1 sin(0 {BLOCKER_VOLTS} {BLOCKERS_HZ[0]:g})",
             f"vblock2  emf emf2 sin(0 0 {BLOCKERS_HZ[1]:g})"])
+    elif bench == "startup_input":
+        # IN is AC-coupled, so the search does not mind the source's level;
+        # each start-up sets it at one end of the input range
+        waves = ramps
+        source = "vemf     emf 0 dc 0 ac 1"
     else:
         waves = STEADY
         source = QUIET_SOURCE
@@ -357,8 +365,59 @@ def run_function(filter_, code):
             "vcm_settle_us": vcm_settled * 1e6, "out_dc_v": quiet}
 
 
+# bias_trim's input and its eleven outputs, each by the cascode that carries it
+TREE_OUTPUTS = ("vcm", "gin", "gs", "gl", "l1z", "l1x", "l2z", "l2x", "l3z", "l3x", "buf")
+BIAS_CURRENTS = {"iref": "@m.xdut.xtrim.xmd0c.msky130_fd_pr__nfet_01v8_lvt[id]"} | {
+    f"ib_{output}": f"@m.xdut.xtrim.xmt{output}c.msky130_fd_pr__pfet_01v8_lvt[id]" for output in TREE_OUTPUTS}
+STARTUP_SIGNALS = {"vcm": "v(vcm)"} | BIAS_CURRENTS
+STARTUP_SECONDS = 80e-6
+
+
+def settled_at(time, signals, references, band=SETTLE_BAND):
+    """Each signal's time from zero until it stays within the band of its operating point, in s."""
+    found = {}
+    for name, signal in signals.items():
+        reference = references[name]
+        if not math.isfinite(reference) or reference == 0:
+            raise MeasureError(f"{name} reads {reference:g} at the operating point")
+        try:
+            found[name] = measure.settle_time(time, signal, 0.0, band, final=reference)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from error
+    return found
+
+
+def run_startup_input(filter_, code):
+    """Start-up from the supply ramp with the source's DC level at each end of the input range.
+
+    Every bias current and VCM are judged against their operating point at the corner, so
+    a level that creeps back late counts until it is back inside the band.
+    """
+    vectors = list(STARTUP_SIGNALS.values())
+    found = filter_.session.values(["op", "print " + " ".join(vectors)])
+    missing = [name for name, vector in STARTUP_SIGNALS.items() if vector.lower() not in found]
+    if missing:
+        raise MeasureError(f"the operating point printed nothing for {', '.join(missing)}")
+    references = {name: found[vector.lower()] for name, vector in STARTUP_SIGNALS.items()}
+
+    figures = {"vcm_op_v": references["vcm"]}
+    for offset, end in zip(INPUT_OFFSETS, ("low", "high")):
+        level = references["vcm"] + offset
+        filter_.session.send([f"alter vemf dc = {level:.6g}"])
+        time, columns = transient(filter_, f"startup_{end}", "50n", f"{STARTUP_SECONDS:g}", "0", vectors)
+        signals = dict(zip(STARTUP_SIGNALS, columns))
+        settled = settled_at(time, signals, references)
+        figures |= {f"source_{end}_v": level,
+                    f"settle_{end}_vcm_us": settled["vcm"] * 1e6,
+                    f"settle_{end}_currents_us": max(value for name, value in settled.items() if name != "vcm") * 1e6}
+        figures[f"settle_{end}_us"] = max(settled.values()) * 1e6
+    filter_.session.send(["alter vemf dc = 0"])
+    figures["settle_us"] = max(figures["settle_low_us"], figures["settle_high_us"])
+    return figures
+
+
 BENCHES = {"ac": run_ac, "noise_shares": run_noise_shares, "im3": run_im3, "im3_long": run_im3_long,
-           "function": run_function, "blocker": run_blocker}
+           "function": run_function, "blocker": run_blocker, "startup_input": run_startup_input}
 
 
 def trimmed_bench(filter_, bench):
@@ -434,7 +493,7 @@ def run_under_signoff(name, work, bench="ac"):
     try:
         with Session(path, folder / f"{name}.log") as session:
             sample = os.environ.get("SIGNOFF_SEED") or None
-            lines = work(Trimmed(session, folder, vdd, temp, ramped=bench == "function", sample=sample), header, netlist, vdd)
+            lines = work(Trimmed(session, folder, vdd, temp, ramped=bench in RAMPED, sample=sample), header, netlist, vdd)
     except MeasureError as error:
         print(f"error: {name}: {error}", file=sys.stderr)
         return 1

@@ -23,6 +23,7 @@ LADDER = ("in", "gin", "n1", "nm", "n3", "out")
 BIAS_CELLS = ("bias_core", "bias_trim", "vcm_ref")
 STAGE_CELLS = ("ota_diso", "ind_ground", "ind_float", "buffer")
 INDUCTORS = ("ind_ground", "ind_float")
+BYPASS_PORT = 2            # vcm_ref's ports: vcm ibias bypass vdd vss
 
 # block measurements: small-signal points, test current, third-order sweep
 AC_POINTS = "ac dec 10 0.5meg 2meg"
@@ -143,8 +144,18 @@ def grouped(found):
     return found
 
 
+# A switch that vcm_ref's bypass line drives is open once the reference has
+# started, so neither the block deck nor the model holds it.
+def startup_switches(found):
+    bypass = {stage.nodes[BYPASS_PORT] for stage in found if stage.cell == "vcm_ref"}
+    return [stage for stage in found if stage.cell.startswith("sky130_fd_pr__nfet")
+            and len(stage.nodes) == 4 and stage.nodes[1] in bypass]
+
+
 def stages(path=TOP):
     found = [Stage(line) for line in top_lines(path)]
+    switches = startup_switches(found)
+    found = [stage for stage in found if stage not in switches]
     unknown = [stage.name for stage in found
                if not stage.passive and stage.cell not in BIAS_CELLS + STAGE_CELLS]
     if unknown:

@@ -533,7 +533,9 @@ DECOUPLING = 10         # MIM units of 50 x 50 um, 5 pF each
 
 # Start-up timer: a copy of the replica current charges a MOS capacitor, and
 # until it passes the inverter's threshold the bypass switch shorts the filter
-# resistor, so VCM follows the replica while the tree comes up.
+# resistor, so VCM follows the replica while the tree comes up. The bypass
+# line is a port, so the top level can charge what VCM feeds through a large
+# resistor in the same window.
 TIMER_COPY = (0.42, 16)     # nfet_01v8 W, L on the replica gate
 TIMER_CAP_UNITS = 4         # nfet_01v8 gates of 10 x 10 um
 
@@ -562,6 +564,7 @@ def vcm_ref():
 
     sheet.port("vcm", "out")
     sheet.port("ibias", "in")
+    sheet.port("bypass", "out")
     sheet.port("vdd", "inout")
     sheet.port("vss", "inout")
     return sheet

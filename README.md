@@ -86,7 +86,10 @@ the supply rejection of 30 dB is missed at every corner (22.4 to 29.4 dB), and t
 mismatch on 9 of 40 samples (worst 2.43 dB at fast). f0 holds its row at every corner, with
 1.020 MHz at ss_cold_high_supply where the earlier reference gave 1.114 MHz, and at a fixed
 code it moves at most 0.72 % over the supply and 4.36 % over temperature (drift rows). The
-input range rows and the blocker row are met wherever the gain row is. "Rows and goals still
+input range rows and the blocker row are met wherever the gain row is. The specification's
+settle row is taken on the bias blocks with stand-ins for the OTAs' bias diodes, and the
+project's row settle_input on the whole filter from the same supply ramp, with the source's
+DC level at either end of the input range. "Rows and goals still
 missed" gives
 each miss with its analysis and attempts, and `signoff/pending` lists them.
 
@@ -154,7 +157,7 @@ The targets below run from the project root.
 | Target | Runs |
 |---|---|
 | `make netlist` | leaf netlists from xschem into build/netlist/ |
-| `make sim` | the start-up bench and the trimmed benches ac, drift, im3, blocker and function, each once at tt with no mismatch, naming each as it starts (about 15 minutes) |
+| `make sim` | the start-up bench and the trimmed benches startup_input, ac, drift, im3, blocker and function, each once at tt with no mismatch, naming each as it starts (about 20 minutes) |
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make results` | the results table of this file from the last sign-off run |
 | `make sizing` | the ladder sizing model's tables |
