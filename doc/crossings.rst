@@ -68,3 +68,30 @@ OTAs keeps 131 to 205 mV of VDS at their fixed bench currents.
 
 **Source.** Every figure is from the run above, on the schematic netlists with ind_float and
 ind_ground extracted (capacitance only, parallel units merged).
+
+1.4 IM3 of the slow part hot
+============================
+
+The im3 row misses at ss_hot_low_supply, the slow part at 105 C and 1.62 V. The im3 bench was
+run again on the slow part at 105 C, with resistors and MIM high, at the nominal and the high
+supply (corners ss_hot_nominal_supply and ss_hot_high_supply of the crossings
+configuration):
+
+.. code-block:: none
+
+   signoff sim signoff/extra/crossings.toml im3 --corner ss_hot_nominal_supply,ss_hot_high_supply
+
+The table below gives its figures beside the sign-off's at 1.62 V. The miss holds over the
+whole supply range, so the sign-off corner stands for the slow part hot at every supply.
+
+======================  ======  ====  ===========  ==================
+Corner                  Supply  Code  IM3 (dBc)    Neighbour (dBc)
+======================  ======  ====  ===========  ==================
+ss_hot_low_supply       1.62 V  13    -34.2        -34.4 at code 14
+ss_hot_nominal_supply   1.8 V   13    -34.3        -33.4 at code 14
+ss_hot_high_supply      1.98 V  13    -34.7        -33.2 at code 14
+======================  ======  ====  ===========  ==================
+
+**Source.** The first row is the sign-off run, the other two the command above, all on the
+schematic netlists with ind_float and ind_ground extracted (capacitance only, parallel units
+merged).

@@ -378,8 +378,8 @@ open list until its part is. R29 and R32 are covered now.
        parallel units merged.
      - the time table in "Bench costs", rebuilt by ``make timetable``; tests/test_extracted.py.
 
-1.6 Faults found in the built filter
-====================================
+1.6 Faults found after the build
+================================
 
 The faults below were found in the built filter, outside the reviews of the plan.
 
@@ -397,3 +397,9 @@ The faults below were found in the built filter, outside the reviews of the plan
      - misses settle
      - A switch shorts Rin during vcm_ref's bypass.
      - the project's row settle_input at every corner.
+   * - B2
+     - The documents put OUT at 0.405 V, the im3 miss at 1.62 V alone, and the trim step
+       against 4 %.
+     - misleads users
+     - Each corrected from the project's runs.
+     - the im3 bench at 105 C ("Crossings", section 1.4).

@@ -81,7 +81,10 @@ The rows model_f0, model_gain and model_ripple are the Verilog-A model's, built 
 measurements on the same netlists at the same corner and code; every other row is the
 transistors'. Three rows of the specification are missed at ss_hot_low_supply, the slow part
 at 105 C and 1.62 V, which the locked limits now hold as a corner: im3 (-34.2 dBc against
--40 dBc), gain (-7.60 dB against -7.5 dB) and function (-8.00 dB). Of the project's own rows,
+-40 dBc), gain (-7.60 dB against -7.5 dB) and function (-8.00 dB). The im3 miss belongs to
+the slow part at 105 C over the whole supply range, not to the low supply alone: the im3 bench
+gives -34.3 dBc at 1.8 V and -34.7 dBc at 1.98 V there ("Crossings", section 1.4), and the
+sign-off measures it at 1.62 V. Of the project's own rows,
 the supply rejection of 30 dB is missed at every corner (22.4 to 29.4 dB), and the ripple over
 mismatch on 9 of 40 samples (worst 2.43 dB at fast). f0 holds its row at every corner, with
 1.020 MHz at ss_cold_high_supply where the earlier reference gave 1.114 MHz, and at a fixed
@@ -178,8 +181,8 @@ The targets below run from the project root.
 
 The list `signoff/pending`, which CI prints, holds every row still missed and every part not
 built yet, each with its best figure and its attempts ("Rows and goals still missed"). Three rows of the
-specification are missed at ss_hot_low_supply (im3, gain and function), so not every binding
-row is met. The project's own rows that are missed are the supply rejection, the ripple over
+specification are missed at ss_hot_low_supply (im3, gain and function), and im3 is missed on
+the slow part at 105 C at every supply, so not every binding row is met. The project's own rows that are missed are the supply rejection, the ripple over
 mismatch, the IM3 at the neighbour code and the two input rows at ss_hot_low_supply, the
 model's rows there, and the grounded inductor's loss at fast. The automatic tuning mode,
 power-down and the whole macro's layout are not built yet.
