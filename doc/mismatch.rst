@@ -47,7 +47,10 @@ fast      trim code           2        2.95     0.69     4
 The f0_mismatch row is met at both corners, and so are the gain and both rejections. The
 ripple row over mismatch is missed on 9 of the 40 samples, all of them at fast, where
 the nominal ripple is 1.97 dB. The supply rejection row of 30 dB is missed on every sample.
-The trim codes keep one code spare at the top at slow.
+The trim codes keep one code spare at the top at slow. The slow samples hold the ripple row
+with little margin: a set of 40 other draws, made when a device was once added early in the
+deck, missed it at slow too (2.13 dB), beside six misses at fast (design failure note
+"AC-coupled input charged from VCM after power-up").
 
 1.2 One hundred samples outside CI
 ==================================

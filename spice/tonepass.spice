@@ -27,16 +27,9 @@ xvcm    vcm ib_vcm vcm_bypass vdd vss                    vcm_ref
 * and Cdiv halve the swing at Gin's gates, which keeps a 250 mVpp blocker
 * inside Gin's linear range, and two Gin copies make up the gain. Rin with the
 * divider's 3.6 pF puts the corner near 18 kHz.
-*
-* Through Rin alone the divider would charge from VCM for tens of us after
-* power-up and pull VCM down by 1 %. The switch shorts Rin while vcm_ref
-* bypasses its own filter, so the divider charges from the replica.
 xcin    gin in  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcdiv   gin vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xrin    gin vcm vss sky130_fd_pr__res_high_po w=0.35 l=2700
-* switch 1/0.5, gin within 8 mV of VCM as it rises and under 1 mV as it opens
-xrinsw  gin vcm_bypass vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xgina   gin vcm n1 ib_gin vdd vss                        ota_diso
 xginb   gin vcm n1 ib_gin vdd vss                        ota_diso
 xgs     vcm n1 n1 ib_gs vdd vss                          ota_diso
@@ -76,5 +69,18 @@ cwn3    n3 vss  10f
 * ----------------------------------------------------------------------------
 
 xbuf    n3 out ib_buf vdd vss                            buffer
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+
+* Through Rin alone the input divider would charge from VCM for tens of us
+* after power-up and pull VCM down by 1 %. The switch shorts Rin while vcm_ref
+* bypasses its own filter, so the divider charges from the replica. It stands
+* last because ngspice draws each device's mismatch in deck order, and a
+* device placed earlier would move every later device's draw at a fixed seed.
+* switch 1/0.5, gin within 8 mV of VCM as it rises and under 1 mV as it opens
+xrinsw  gin vcm_bypass vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 .ends tonepass
