@@ -52,7 +52,9 @@ The top cell ``tonepass`` (spice/tonepass.spice) has the ports below.
        to VCM + 0.3 V
    * - OUT
      - output
-     - band-pass output, 0.405 V DC at tt (buffer bench on its schematic), drives 2 pF
+     - band-pass output, 0.22 V DC at tt and 0.21 to 0.27 V over the corners (out_dc_v of
+       the function bench in the sign-off run, schematic with both inductors extracted),
+       drives 2 pF
    * - VCM
      - output
      - the filter's reference, 0.71 to 0.85 V from VSS over the corners (vcm_ref bench and
@@ -150,11 +152,11 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - schematic, inductors extracted
    * - gain
      - -7.5 to -4.5
-     - -6.556
-     - -6.602
-     - -6.579
-     - -6.452
-     - -7.601
+     - -6.557
+     - -6.603
+     - -6.581
+     - -6.453
+     - -7.603
      -
      -
      - dB
@@ -183,10 +185,10 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - schematic, inductors extracted
    * - noise
      - at most 150
-     - 105.8
-     - 84.71
+     - 105.9
+     - 84.73
      - 132
-     - 84.6
+     - 84.61
      - 127.5
      -
      -
@@ -196,7 +198,7 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - at most -40
      - -47.12
      - -50.12
-     - -45.94
+     - -45.95
      - -53.03
      - -34.17
      -
@@ -207,7 +209,7 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - at most -46 (stretch)
      - -47.12
      - -50.12
-     - -45.94
+     - -45.95
      - -53.03
      - -34.17
      -
@@ -228,28 +230,28 @@ parameters measured on the same netlists. An empty cell was not run or not measu
    * - function
      - -7.5 to -4.5
      - -7.123
-     - -7.057
+     - -7.054
      - -7.146
-     - -6.887
-     - -8.005
+     - -6.885
+     - -8.017
      -
      -
      - dB
      - schematic, inductors extracted
    * - stability
      - at most -40
-     - -58.52
-     - -58.14
-     - -55.9
-     - -57.89
-     - -53.18
+     - -57.81
+     - -61.95
+     - -55.78
+     - -60.38
+     - -56.52
      -
      -
      - dB
      - schematic, inductors extracted
    * - power
      - at most 1.2
-     - 1.104
+     - 1.106
      -
      -
      -
@@ -282,11 +284,11 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - schematic, bias blocks and their loads
    * - model_f0
      - at most 2
-     - 0.003128
-     - 0.0342
-     - 0.01656
-     - 0.001526
-     - 0.09926
+     - 0.00309
+     - 0.03425
+     - 0.01643
+     - 0.001575
+     - 0.09912
      -
      -
      - %
@@ -298,8 +300,8 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      -
      -
      -
-     - -7.088
-     - -6.985
+     - -7.089
+     - -6.987
      - dB
      - schematic, inductors extracted
    * - reject_500k_mismatch
@@ -351,7 +353,7 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - -53.05
      - -43.58
      - -50.03
-     - -46.54
+     - -46.53
      - -34.42
      -
      -
@@ -392,33 +394,33 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - schematic, inductors extracted
    * - input_low_gain
      - -7.5 to -4.5
-     - -6.556
-     - -6.602
-     - -6.579
-     - -6.452
-     - -7.601
+     - -6.557
+     - -6.603
+     - -6.581
+     - -6.453
+     - -7.603
      -
      -
      - dB
      - schematic, inductors extracted
    * - input_high_gain
      - -7.5 to -4.5
-     - -6.556
-     - -6.602
-     - -6.579
-     - -6.452
-     - -7.601
+     - -6.557
+     - -6.603
+     - -6.581
+     - -6.453
+     - -7.603
      -
      -
      - dB
      - schematic, inductors extracted
    * - blocker
      - -1 to 1
-     - -0.03865
-     - -0.1677
-     - -0.04098
-     - -0.1736
-     - 0.06329
+     - -0.03858
+     - -0.1676
+     - -0.04095
+     - -0.1735
+     - 0.06344
      -
      -
      - dB
@@ -434,6 +436,17 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      -
      - dBc
      - schematic, inductors extracted
+   * - settle_input
+     - at most 20
+     - 11.27
+     - 14.31
+     - 11.78
+     - 12.67
+     - 12.1
+     -
+     -
+     - us
+     - schematic, inductors extracted
    * - drift_supply
      - at most 1
      - 0.4473
@@ -447,7 +460,7 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - schematic, inductors extracted
    * - drift_temp
      - at most 6
-     - 0.2929
+     - 0.2927
      - 4.357
      - 3.771
      -
@@ -521,7 +534,7 @@ At fast the grounded inductor's block bench finds a second operating point of th
 z near the supply; the filter itself has its intended operating point there (section 9).
 
 The power row is the specification's, at tt alone. The function bench of the sign-off run
-gives the supply power at every corner: 1.10, 0.94, 1.19, 1.14 and 1.53 mW at tt, slow, fast,
+gives the supply power at every corner: 1.11, 0.95, 1.20, 1.14 and 1.54 mW at tt, slow, fast,
 ss_cold_high_supply and ss_hot_low_supply (schematic, both inductors extracted). The bias
 raises every tree current with temperature to hold gm, by 1.68 times at ss_hot_low_supply,
 where the power passes the 1.2 mW of the specification's typical point.
@@ -633,7 +646,7 @@ All transistor curves are from the schematic netlists with both inductors extrac
 .. figure:: images/noise.png
 
    Output noise density over the integration band at tt, slow and fast (ac bench). Referred
-   to the midband gain and integrated from 0.5 to 2 MHz it gives 105.8, 84.7 and 132.0 uV.
+   to the midband gain and integrated from 0.5 to 2 MHz it gives 105.9, 84.7 and 132.0 uV.
 
 .. figure:: images/im3_spectrum.png
 
@@ -760,7 +773,7 @@ its copies (the supply power row), and one layout slip in each drawn inductor (L
 first cannot be judged while the model's gain row fails at ss_hot_low_supply without it.
 
 Not every binding row of the specification is met. At ss_hot_low_supply, the slow part at
-105 C and 1.62 V, im3 reads -34.2 dBc, the gain -7.60 dB and the 1 MHz tone -8.00 dB, and the
+105 C and 1.62 V, im3 reads -34.2 dBc, the gain -7.60 dB and the 1 MHz tone -8.02 dB, and the
 project's own rows there (the IM3 at the neighbour code, the input rows and the model's rows)
 miss with them. The im3 miss holds on the slow part at 105 C at every supply, with -34.3 dBc
 at 1.8 V and -34.7 dBc at 1.98 V (im3 bench outside CI, "Crossings", section 1.4, schematic

@@ -101,7 +101,7 @@ inversion so that both pairs' cubic terms drift alike, and with it both inductor
 1.2 Gain and the 1 MHz tone at ss_hot_low_supply
 ================================================
 
-The gain at f0 reads -7.60 dB and the 1 MHz tone -8.00 dB against -7.5 dB, with -6.45 to
+The gain at f0 reads -7.60 dB and the 1 MHz tone -8.02 dB against -7.5 dB, with -6.45 to
 -6.60 dB and -6.89 to -7.15 dB at the other corners. Both inductors' loss is positive there
 (ind_float +0.39 %, ind_ground +0.53 % on their own benches), and the passband is tilted,
 with its lower half 0.7 to 1 dB below its upper half. The first layout of ind_float gave
@@ -153,9 +153,10 @@ The goals below are from the earlier releases and have had no new design attempt
 * **OTA excess noise.** The OTAs' input noise is 5.3 times 4kT/gm (ota_diso) against the
   budget's 2.5, so L1 and L3 use the budget's 400 uS fallback for gmz.
 * **Trim step.** The largest step is 4.92, 5.07 and 4.68 % at tt, slow and fast against
-  about 4 % (``make trim-span``, schematic with both inductors extracted).
-* **Power when hot.** The supply power is 1.10 mW at tt, the specification's only point, but
-  1.53 mW at ss_hot_low_supply in the function bench of the sign-off run, since the bias
+  the specification's steps near 3.5 % spanning about +-28 % (``make trim-span``, schematic
+  with both inductors extracted).
+* **Power when hot.** The supply power is 1.11 mW at tt, the specification's only point, but
+  1.54 mW at ss_hot_low_supply in the function bench of the sign-off run, since the bias
   raises every tree current 1.68 times there to hold gm.
 
 1.7 Met in this release

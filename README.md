@@ -45,34 +45,35 @@ Figures from `signoff run signoff/tonepass.toml`, with the inductors ind_float a
 | f0 | 0.9 to 1.1 | 0.9809 | 1.015 | 1.032 | 1.02 | 0.9661 |  |  | MHz | schematic, inductors extracted |
 | f0_mismatch | 0.9 to 1.1 |  |  |  |  |  | 1.054 | 1.053 | MHz | schematic, inductors extracted |
 | f0_stretch | 0.95 to 1.05 (stretch) | 0.9809 | 1.015 | 1.032 | 1.02 | 0.9661 |  |  | MHz | schematic, inductors extracted |
-| gain | -7.5 to -4.5 | -6.556 | -6.602 | -6.579 | -6.452 | -7.601 |  |  | dB | schematic, inductors extracted |
+| gain | -7.5 to -4.5 | -6.557 | -6.603 | -6.581 | -6.453 | -7.603 |  |  | dB | schematic, inductors extracted |
 | reject_500k | at least 30 | 35.71 | 36.74 | 36.02 | 36.76 | 35.65 |  |  | dB | schematic, inductors extracted |
 | reject_2m | at least 30 | 38.71 | 37 | 36.55 | 36.86 | 38.51 |  |  | dB | schematic, inductors extracted |
-| noise | at most 150 | 105.8 | 84.71 | 132 | 84.6 | 127.5 |  |  | uV | schematic, inductors extracted |
-| im3 | at most -40 | -47.12 | -50.12 | -45.94 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
-| im3_stretch | at most -46 (stretch) | -47.12 | -50.12 | -45.94 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
+| noise | at most 150 | 105.9 | 84.73 | 132 | 84.61 | 127.5 |  |  | uV | schematic, inductors extracted |
+| im3 | at most -40 | -47.12 | -50.12 | -45.95 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
+| im3_stretch | at most -46 (stretch) | -47.12 | -50.12 | -45.95 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
 | function_tt | -7.5 to -4.5 | -7.123 |  |  |  |  |  |  | dB | schematic, inductors extracted |
-| function | -7.5 to -4.5 | -7.123 | -7.057 | -7.146 | -6.887 | -8.005 |  |  | dB | schematic, inductors extracted |
-| stability | at most -40 | -58.52 | -58.14 | -55.9 | -57.89 | -53.18 |  |  | dB | schematic, inductors extracted |
-| power | at most 1.2 | 1.104 |  |  |  |  |  |  | mW | schematic, inductors extracted |
+| function | -7.5 to -4.5 | -7.123 | -7.054 | -7.146 | -6.885 | -8.017 |  |  | dB | schematic, inductors extracted |
+| stability | at most -40 | -57.81 | -61.95 | -55.78 | -60.38 | -56.52 |  |  | dB | schematic, inductors extracted |
+| power | at most 1.2 | 1.106 |  |  |  |  |  |  | mW | schematic, inductors extracted |
 | settle | at most 20 | 12.25 | 16.09 | 12.03 | 14.76 | 13.35 |  |  | us | schematic, bias blocks and their loads |
 | startup | at most 1 | 0.008593 | 0.01037 | 0.0009365 | 0.01009 | 0.003507 |  |  | % | schematic, bias blocks and their loads |
-| model_f0 | at most 2 | 0.003128 | 0.0342 | 0.01656 | 0.001526 | 0.09926 |  |  | % | model |
-| gain_mismatch | -7.5 to -4.5 |  |  |  |  |  | -7.088 | -6.985 | dB | schematic, inductors extracted |
+| model_f0 | at most 2 | 0.00309 | 0.03425 | 0.01643 | 0.001575 | 0.09912 |  |  | % | model |
+| gain_mismatch | -7.5 to -4.5 |  |  |  |  |  | -7.089 | -6.987 | dB | schematic, inductors extracted |
 | reject_500k_mismatch | at least 30 |  |  |  |  |  | 35.64 | 35.52 | dB | schematic, inductors extracted |
 | reject_2m_mismatch | at least 30 |  |  |  |  |  | 34.94 | 35.32 | dB | schematic, inductors extracted |
 | ripple_mismatch | at most 2 |  |  |  |  |  | 1.984 | 2.434 | dB | schematic, inductors extracted |
 | ripple | at most 2 | 1.631 | 1.398 | 1.973 | 1.463 | 1.989 |  |  | dB | schematic, inductors extracted |
-| im3_neighbour | at most -40 | -53.05 | -43.58 | -50.03 | -46.54 | -34.42 |  |  | dBc | schematic, inductors extracted |
+| im3_neighbour | at most -40 | -53.05 | -43.58 | -50.03 | -46.53 | -34.42 |  |  | dBc | schematic, inductors extracted |
 | psrr | at least 30 | 28.65 | 26.29 | 29.4 | 29.11 | 22.4 |  |  | dB | schematic, inductors extracted |
 | psrr_mismatch | at least 30 |  |  |  |  |  | 25.73 | 28.88 | dB | schematic, inductors extracted |
 | psrr_goal | at least 40 (stretch) | 28.65 | 26.29 | 29.4 | 29.11 | 22.4 |  |  | dB | schematic, inductors extracted |
-| input_low_gain | -7.5 to -4.5 | -6.556 | -6.602 | -6.579 | -6.452 | -7.601 |  |  | dB | schematic, inductors extracted |
-| input_high_gain | -7.5 to -4.5 | -6.556 | -6.602 | -6.579 | -6.452 | -7.601 |  |  | dB | schematic, inductors extracted |
-| blocker | -1 to 1 | -0.03865 | -0.1677 | -0.04098 | -0.1736 | 0.06329 |  |  | dB | schematic, inductors extracted |
+| input_low_gain | -7.5 to -4.5 | -6.557 | -6.603 | -6.581 | -6.453 | -7.603 |  |  | dB | schematic, inductors extracted |
+| input_high_gain | -7.5 to -4.5 | -6.557 | -6.603 | -6.581 | -6.453 | -7.603 |  |  | dB | schematic, inductors extracted |
+| blocker | -1 to 1 | -0.03858 | -0.1676 | -0.04095 | -0.1735 | 0.06344 |  |  | dB | schematic, inductors extracted |
 | blocker_product | at most -40 (stretch) | -28.5 | -29.47 | -26.12 | -28.53 | -32.38 |  |  | dBc | schematic, inductors extracted |
+| settle_input | at most 20 | 11.27 | 14.31 | 11.78 | 12.67 | 12.1 |  |  | us | schematic, inductors extracted |
 | drift_supply | at most 1 | 0.4473 | 0.7211 | 0.2916 |  |  |  |  | % | schematic, inductors extracted |
-| drift_temp | at most 6 | 0.2929 | 4.357 | 3.771 |  |  |  |  | % | schematic, inductors extracted |
+| drift_temp | at most 6 | 0.2927 | 4.357 | 3.771 |  |  |  |  | % | schematic, inductors extracted |
 | model_gain | -7.5 to -4.5 | -6.526 | -6.586 | -6.541 | -6.43 | -7.553 |  |  | dB | model |
 | model_ripple | at most 2 | 1.612 | 1.41 | 1.909 | 1.453 | 2.021 |  |  | dB | model |
 <!-- results end -->
@@ -81,10 +82,10 @@ The rows model_f0, model_gain and model_ripple are the Verilog-A model's, built 
 measurements on the same netlists at the same corner and code; every other row is the
 transistors'. Three rows of the specification are missed at ss_hot_low_supply, the slow part
 at 105 C and 1.62 V, which the locked limits now hold as a corner: im3 (-34.2 dBc against
--40 dBc), gain (-7.60 dB against -7.5 dB) and function (-8.00 dB). The im3 miss belongs to
+-40 dBc), gain (-7.60 dB against -7.5 dB) and function (-8.02 dB). The im3 miss belongs to
 the slow part at 105 C over the whole supply range, not to the low supply alone: the im3 bench
-gives -34.3 dBc at 1.8 V and -34.7 dBc at 1.98 V there ("Crossings", section 1.4), and the
-sign-off measures it at 1.62 V. Of the project's own rows,
+gives -34.3 dBc at 1.8 V and -34.7 dBc at 1.98 V there (schematic with both inductors
+extracted, "Crossings", section 1.4), and the sign-off measures it at 1.62 V. Of the project's own rows,
 the supply rejection of 30 dB is missed at every corner (22.4 to 29.4 dB), and the ripple over
 mismatch on 9 of 40 samples (worst 2.43 dB at fast). f0 holds its row at every corner, with
 1.020 MHz at ss_cold_high_supply where the earlier reference gave 1.114 MHz, and at a fixed
@@ -119,7 +120,8 @@ the parallel units of their extraction, compiles the Verilog-A model with OpenVA
 Python tests, and runs `signoff run` on every configuration in `signoff/`: the filter
 (`tonepass.toml`) and the drawn floating and grounded inductors (`ind_float.toml` and
 `ind_ground.toml`, each with DRC, LVS, extraction, its planted layout fault and its loss
-row). The whole of it took 22 min 37 s on eight cores with nothing else running ("Bench costs"). The
+row). The whole of it took 36 min 52 s on eight cores with nothing else running, over CI's aim of
+30 minutes ("Bench costs"). The
 sign-off tool `signoff` is a tool the project needs, as are ngspice, OpenVAF, xschem, Magic,
 netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which
@@ -180,9 +182,10 @@ The targets below run from the project root.
 ## 6. Open items
 
 The list `signoff/pending`, which CI prints, holds every row still missed and every part not
-built yet, each with its best figure and its attempts ("Rows and goals still missed"). Three rows of the
-specification are missed at ss_hot_low_supply (im3, gain and function), and im3 is missed on
-the slow part at 105 C at every supply, so not every binding row is met. The project's own rows that are missed are the supply rejection, the ripple over
-mismatch, the IM3 at the neighbour code and the two input rows at ss_hot_low_supply, the
-model's rows there, and the grounded inductor's loss at fast. The automatic tuning mode,
-power-down and the whole macro's layout are not built yet.
+built yet, each with its best figure and its attempts ("Rows and goals still missed"). Three
+rows of the specification are missed at ss_hot_low_supply (im3, gain and function), and im3 is
+missed on the slow part at 105 C at every supply, so not every binding row is met. The
+project's own rows that are missed are the supply rejection, the ripple over mismatch, the IM3
+at the neighbour code and the two input rows at ss_hot_low_supply, the model's rows there, and
+the grounded inductor's loss at fast. The whole CI run takes longer than its 30-minute aim. The
+automatic tuning mode, power-down and the whole macro's layout are not built yet.
