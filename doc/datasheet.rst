@@ -496,12 +496,12 @@ parameters measured on the same netlists. An empty cell was not run or not measu
 
 Three rows of the specification are missed at ss_hot_low_supply: im3, gain and function
 (section 9). The im3 row is missed on the slow part at 105 C over the whole supply range, and
-the sign-off measures it at 1.62 V (-34.2 dBc). The input rows hold the source's DC level 0.3 V below and above VCM, and since IN
-is AC-coupled they read the gain row's own figure at every corner. The blocker row is the
-change of the 1 MHz tone's gain beside a 250 mVpp blocker at 2 MHz, and blocker_product the
-in-band product at 1.125 MHz of a 2.125 MHz blocker. The drift rows hold the code chosen at
-27 C and 1.8 V and move the supply from 1.62 to 1.98 V and the temperature from -40 to 105 C
-on each process with its passives.
+the sign-off measures it at 1.62 V (-34.2 dBc). The input rows hold the source's DC level 0.3 V
+below and above VCM, and since IN is AC-coupled they read the gain row's own figure at every
+corner. The blocker row is the change of the 1 MHz tone's gain beside a 250 mVpp blocker at 2
+MHz, and blocker_product the in-band product at 1.125 MHz of a 2.125 MHz blocker. The drift
+rows hold the code chosen at 27 C and 1.8 V and move the supply from 1.62 to 1.98 V and the
+temperature from -40 to 105 C on each process with its passives.
 
 The drawn inductors, extracted, meet their own loss rows (100/Q at 1 MHz within 0.67 %) at
 every corner but one, from ``signoff run signoff/ind_float.toml`` and ``signoff run
@@ -772,14 +772,15 @@ Gin copy's input on VCM (the model's gain row), the buffer's tree output entered
 its copies (the supply power row), and one layout slip in each drawn inductor (LVS). The
 first cannot be judged while the model's gain row fails at ss_hot_low_supply without it.
 
-Not every binding row of the specification is met. At ss_hot_low_supply, the slow part at
-105 C and 1.62 V, im3 reads -34.2 dBc, the gain -7.60 dB and the 1 MHz tone -8.02 dB, and the
+Not every binding row of the specification is met. At ss_hot_low_supply, the slow part at 105 C
+and 1.62 V, im3 reads -34.2 dBc, the gain -7.60 dB and the 1 MHz tone -8.02 dB, and the
 project's own rows there (the IM3 at the neighbour code, the input rows and the model's rows)
-miss with them. The im3 miss holds on the slow part at 105 C at every supply, with -34.3 dBc
-at 1.8 V and -34.7 dBc at 1.98 V (im3 bench outside CI, "Crossings", section 1.4, schematic
-with both inductors extracted); the sign-off measures it at 1.62 V. The project's supply rejection row of 30 dB is missed at every corner (22.4
-to 29.4 dB), the ripple over mismatch on 9 of 40 samples (worst 2.43 dB), and the grounded
-inductor's loss is not measured at fast. Each is listed with its analysis and attempts in
-signoff/pending and in "Rows and goals still missed", with the project's goals (supply
-rejection of 40 dB, the blocker product of -40 dBc, the IM3 stretch and the noise at fast)
-and the parts not built yet: automatic tuning, power-down and the whole macro's layout.
+miss with them. The im3 miss holds on the slow part at 105 C at every supply, with -34.3 dBc at
+1.8 V and -34.7 dBc at 1.98 V (im3 bench outside CI, "Crossings", section 1.4, schematic with
+both inductors extracted); the sign-off measures it at 1.62 V. The project's supply rejection
+row of 30 dB is missed at every corner (22.4 to 29.4 dB), the ripple over mismatch on 9 of 40
+samples (worst 2.43 dB), and the grounded inductor's loss is not measured at fast. Each is
+listed with its analysis and attempts in signoff/pending and in "Rows and goals still missed",
+with the project's goals (supply rejection of 40 dB, the blocker product of -40 dBc, the IM3
+stretch and the noise at fast) and the parts not built yet: automatic tuning, power-down and
+the whole macro's layout.

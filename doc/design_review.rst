@@ -381,7 +381,8 @@ open list until its part is. R29 and R32 are covered now.
 1.6 Faults found after the build
 ================================
 
-The faults below were found in the built filter, outside the reviews of the plan.
+The faults below were found after the build, in the filter or in its documents, outside the
+reviews of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +394,8 @@ The faults below were found in the built filter, outside the reviews of the plan
      - Fix
      - Covered by
    * - B1
-     - At slow, Rin charged the input divider from VCM after power-up, so VCM settled in 33.8 us.
+     - At slow, Rin charged the input divider from VCM after power-up, so VCM settled in
+       33.8 us.
      - misses settle
      - A switch shorts Rin during vcm_ref's bypass.
      - the project's row settle_input at every corner.
