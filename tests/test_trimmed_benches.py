@@ -725,3 +725,139 @@ def test_a_zero_operating_point_fails(tmp_path):
 def test_a_level_outside_its_band_at_the_end_fails(tmp_path):
     with pytest.raises(MeasureError, match="ib_gs: signal does not settle"):
         run_startup(tmp_path, record({"ib_gs": np.full_like(STARTUP_TIME, 1.02)}), record({}))
+
+
+# ----------------------------------------------------------------------------
+# restart bench, from written records
+# ----------------------------------------------------------------------------
+
+RESTART_VDD  = 1.62
+RESTART_CODE = 13           # trim3, trim2 and trim0 set, trim1 clear
+FALL_START   = 1e-6
+FALL_END     = 2e-6
+
+
+def second_ramp(off):
+    return FALL_END + off
+
+
+def restart_time(off):
+    stop = second_ramp(off) + filterbench.RESTART_RECORD
+    return np.arange(0, stop + STARTUP_STEP / 2, STARTUP_STEP)
+
+
+def restart_shape(time, off, settle, sign=-1.0):
+    """At its operating point until the fall, far off during the cut, in its 1 % band from settle after the ramp."""
+    entry = second_ramp(off) + settle
+    deviation = np.minimum(0.01 * np.clip((entry + 4e-6 - time) / 4e-6, 0, None), 0.5)
+    return np.where(time <= FALL_START, 1.0, 1 + sign * deviation)
+
+
+def supply_shape(time, off):
+    """The interruption as a fraction of the full level, typed in from the bench's description."""
+    return np.interp(time, [0, FALL_START, FALL_END, second_ramp(off), second_ramp(off) + 10e-6], [1, 1, 0, 0, 1])
+
+
+def restart_record(off, settles=None, timer=0.0, bypass=(0.0, 0.0), shapes=None, supply=None):
+    """A wrdata table of the restart bench: start-up signals, timer, bypass line and driven nodes."""
+    time = restart_time(off)
+    reference = operating_point()
+    columns = []
+    for name, vector in STARTUP_SIGNALS.items():
+        shape = (shapes or {}).get(name)
+        if shape is None:
+            shape = restart_shape(time, off, (settles or {}).get(name, 8e-6))
+        columns += [time, reference[vector.lower()] * shape]
+    ramp = second_ramp(off)
+    high = (time >= ramp + bypass[0]) & (time < ramp + bypass[0] + bypass[1])
+    columns += [time, np.where(time >= FALL_END, timer, RESTART_VDD)]
+    columns += [time, np.where(high, RESTART_VDD, 0.0)]
+    wave = supply_shape(time, off) if supply is None else supply
+    bits = {"v(vdd)": 1, "v(pin3)": 1, "v(pin2)": 1, "v(pin1)": 0, "v(pin0)": 1}
+    for node, bit in bits.items():
+        columns += [time, bit * RESTART_VDD * wave]
+    return "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in zip(*columns))
+
+
+def run_restart(tmp_path, records, summary=None):
+    files = {f"restart_off{off:g}.txt": text for off, text in records.items() if text is not None}
+    session = Results(tmp_path, files, operating_point() if summary is None else summary)
+    figures = filterbench.run_restart(Trimmed(session, tmp_path, RESTART_VDD, -40.0), RESTART_CODE)
+    return figures, session.sent
+
+
+def restart_records(**changed):
+    records = {off: restart_record(off * 1e-6) for off in (2, 5, 10, 20)}
+    return records | {int(key[3:]): value for key, value in changed.items()}
+
+
+def test_restart_counts_from_the_second_ramp(tmp_path):
+    records = restart_records(
+        off2=restart_record(2e-6, {"vcm": 12e-6, "iref": 10e-6}),
+        off5=restart_record(5e-6, {"vcm": 14e-6}),
+        off10=restart_record(10e-6, {"ib_l2x": 16e-6}),
+        off20=restart_record(20e-6, {"vcm": 9e-6}))
+    figures, _ = run_restart(tmp_path, records)
+    assert figures["settle_off2_us"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["settle_off2_vcm_us"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["settle_off2_currents_us"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["settle_off5_us"] == pytest.approx(14.0, abs=1e-6)
+    assert figures["settle_off10_us"] == pytest.approx(16.0, abs=1e-6)
+    assert figures["settle_off10_currents_us"] == pytest.approx(16.0, abs=1e-6)
+    assert figures["settle_off10_vcm_us"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["settle_off20_us"] == pytest.approx(9.0, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(16.0, abs=1e-6)
+
+
+def test_restart_prints_the_timer_and_the_bypass(tmp_path):
+    records = restart_records(off10=restart_record(10e-6, timer=0.46, bypass=(1e-6, 1.5e-6)))
+    figures, _ = run_restart(tmp_path, records)
+    assert figures["timer_off10_v"] == pytest.approx(0.46)
+    assert figures["bypass_off10_us"] == pytest.approx(1.5, abs=0.06)
+    assert figures["timer_off2_v"] == pytest.approx(0.0)
+    assert figures["bypass_off2_us"] == 0
+
+
+def test_restart_cuts_the_supply_and_the_set_trim_pins(tmp_path):
+    figures, sent = run_restart(tmp_path, restart_records())
+    assert figures["vcm_op_v"] == pytest.approx(STARTUP_VCM)
+    supply = [command for command in sent if command.startswith("alter @vsupply")]
+    assert supply == ["alter @vsupply[pwl] = [ 0 1.62 1e-06 1.62 2e-06 0 4e-06 0 1.4e-05 1.62 ]",
+                      "alter @vsupply[pwl] = [ 0 1.62 1e-06 1.62 2e-06 0 7e-06 0 1.7e-05 1.62 ]",
+                      "alter @vsupply[pwl] = [ 0 1.62 1e-06 1.62 2e-06 0 1.2e-05 0 2.2e-05 1.62 ]",
+                      "alter @vsupply[pwl] = [ 0 1.62 1e-06 1.62 2e-06 0 2.2e-05 0 3.2e-05 1.62 ]"]
+    cleared = [command for command in sent if command.startswith("alter @vtrim1")]
+    assert cleared[0] == "alter @vtrim1[pwl] = [ 0 0 1e-06 0 2e-06 0 4e-06 0 1.4e-05 0 ]"
+    runs = [command for command in sent if command.startswith("tran ")]
+    assert runs == [f"tran 50n {second_ramp(off * 1e-6) + filterbench.RESTART_RECORD:g} 0 50n" for off in (2, 5, 10, 20)]
+    levels = [command for command in sent if command.startswith("alter vemf dc")]
+    assert levels == ["alter vemf dc = 0.8", "alter vemf dc = 0"]
+
+
+def test_restart_a_source_that_ignored_its_wave_fails(tmp_path):
+    time = restart_time(5e-6)
+    records = restart_records(off5=restart_record(5e-6, supply=np.ones_like(time)))
+    with pytest.raises(MeasureError, match=r"off5: v\(vdd\) does not follow"):
+        run_restart(tmp_path, records)
+
+
+def test_restart_a_run_off_its_operating_point_fails(tmp_path):
+    time = restart_time(2e-6)
+    shape = restart_shape(time, 2e-6, 8e-6)
+    shape[time <= FALL_START] = 1.02
+    records = restart_records(off2=restart_record(2e-6, shapes={"ib_gs": shape}))
+    with pytest.raises(MeasureError, match="off2: ib_gs is not at its operating point before the fall"):
+        run_restart(tmp_path, records)
+
+
+def test_restart_a_level_outside_its_band_at_the_end_fails(tmp_path):
+    time = restart_time(20e-6)
+    shape = np.where(time <= FALL_START, 1.0, 0.95)
+    records = restart_records(off20=restart_record(20e-6, shapes={"vcm": shape}))
+    with pytest.raises(MeasureError, match="vcm: signal does not settle"):
+        run_restart(tmp_path, records)
+
+
+def test_restart_a_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        run_restart(tmp_path, restart_records(off10=None))

@@ -80,9 +80,27 @@ STEADY = {"supply": "", "trim3": "", "trim2": "", "trim1": "", "trim0": ""}
 RAMP_SECONDS = 10e-6
 RAMPED = ("function", "startup_input")
 
+# A supply interruption: the filter runs at its operating point, then the
+# supply and the set trim pins fall to zero in 1 us, stay there for each time
+# in turn, and ramp back in 10 us.
+FALL_AT = 1e-6
+FALL_SECONDS = 1e-6
+RESTART_OFF = (2e-6, 5e-6, 10e-6, 20e-6)
+RESTART_RECORD = 50e-6      # after the start of the second ramp
+
 
 def ramped(level):
     return f"pwl(0 0 {RAMP_SECONDS:g} {{{level}}})"
+
+
+def interruption(off):
+    """Times and levels, as fractions of the full level, of a supply cut for off seconds."""
+    down = FALL_AT + FALL_SECONDS
+    return [(0.0, 1.0), (FALL_AT, 1.0), (down, 0.0), (down + off, 0.0), (down + off + RAMP_SECONDS, 1.0)]
+
+
+def interrupted(level, off):
+    return "pwl(" + " ".join(f"{time:g} {{{fraction:g}*{level}}}" for time, fraction in interruption(off)) + ")"
 
 
 def deck(bench, header, netlist, root):
@@ -111,6 +129,11 @@ def deck(bench, header, netlist, root):
         # IN is AC-coupled, so the search does not mind the source's level;
         # each start-up sets it at one end of the input range
         waves = ramps
+        source = "vemf     emf 0 dc 0 ac 1"
+    elif bench == "restart":
+        # each interruption alters these waves to its own time off
+        off = RESTART_OFF[0]
+        waves = {"supply": interrupted("vsup", off), **{f"trim{bit}": interrupted(f"b{bit}*vsup", off) for bit in range(4)}}
         source = "vemf     emf 0 dc 0 ac 1"
     else:
         waves = STEADY
@@ -373,18 +396,28 @@ STARTUP_SIGNALS = {"vcm": "v(vcm)"} | BIAS_CURRENTS
 STARTUP_SECONDS = 80e-6
 
 
-def settled_at(time, signals, references, band=SETTLE_BAND):
-    """Each signal's time from zero until it stays within the band of its operating point, in s."""
+def settled_at(time, signals, references, band=SETTLE_BAND, start=0.0):
+    """Each signal's time from start until it stays within the band of its operating point, in s."""
     found = {}
     for name, signal in signals.items():
         reference = references[name]
         if not math.isfinite(reference) or reference == 0:
             raise MeasureError(f"{name} reads {reference:g} at the operating point")
         try:
-            found[name] = measure.settle_time(time, signal, 0.0, band, final=reference)
+            found[name] = measure.settle_time(time, signal, start, band, final=reference)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from error
     return found
+
+
+def startup_references(filter_):
+    """VCM and every bias current at the operating point of the corner and code."""
+    vectors = list(STARTUP_SIGNALS.values())
+    found = filter_.session.values(["op", "print " + " ".join(vectors)])
+    missing = [name for name, vector in STARTUP_SIGNALS.items() if vector.lower() not in found]
+    if missing:
+        raise MeasureError(f"the operating point printed nothing for {', '.join(missing)}")
+    return {name: found[vector.lower()] for name, vector in STARTUP_SIGNALS.items()}
 
 
 def run_startup_input(filter_, code):
@@ -394,11 +427,7 @@ def run_startup_input(filter_, code):
     a level that creeps back late counts until it is back inside the band.
     """
     vectors = list(STARTUP_SIGNALS.values())
-    found = filter_.session.values(["op", "print " + " ".join(vectors)])
-    missing = [name for name, vector in STARTUP_SIGNALS.items() if vector.lower() not in found]
-    if missing:
-        raise MeasureError(f"the operating point printed nothing for {', '.join(missing)}")
-    references = {name: found[vector.lower()] for name, vector in STARTUP_SIGNALS.items()}
+    references = startup_references(filter_)
 
     figures = {"vcm_op_v": references["vcm"]}
     for offset, end in zip(INPUT_OFFSETS, ("low", "high")):
@@ -416,8 +445,74 @@ def run_startup_input(filter_, code):
     return figures
 
 
+# vcm_ref's start-up timer and its bypass line, printed beside each figure
+TIMER = "v(xdut.xvcm.timer)"
+BYPASS = "v(xdut.vcm_bypass)"
+# each interrupted source and the node that it drives
+DRIVEN = {"vsupply": "v(vdd)", "vtrim3": "v(pin3)", "vtrim2": "v(pin2)", "vtrim1": "v(pin1)", "vtrim0": "v(pin0)"}
+
+
+def driven_levels(code, volts):
+    return {"vsupply": volts} | {f"vtrim{bit}": ((code >> bit) & 1) * volts for bit in range(4)}
+
+
+def interruption_waves(code, volts, off):
+    """The alter commands that cut the supply and the set trim pins for off seconds."""
+    levels = driven_levels(code, volts)
+    commands = []
+    for source in DRIVEN:
+        points = " ".join(f"{time:g} {fraction * levels[source]:g}" for time, fraction in interruption(off))
+        commands.append(f"alter @{source}[pwl] = [ {points} ]")
+    return commands
+
+
+def run_restart(filter_, code):
+    """Start-up after the supply was cut from the operating point, for each time off in turn.
+
+    The source holds VCM's operating level through 10 kOhm. Each figure counts from the
+    start of the second ramp until VCM and every bias current stay within 1 % of their
+    operating point, and the run must hold that operating point until the fall.
+    """
+    signals_of = list(STARTUP_SIGNALS.values())
+    references = startup_references(filter_)
+    figures = {"vcm_op_v": references["vcm"]}
+    filter_.session.send([f"alter vemf dc = {references['vcm']:.6g}"])
+    levels = driven_levels(code, filter_.vdd)
+    for off in RESTART_OFF:
+        tag = f"off{off * 1e6:g}"
+        ramp = FALL_AT + FALL_SECONDS + off
+        filter_.session.send(interruption_waves(code, filter_.vdd, off))
+        time, columns = transient(filter_, f"restart_{tag}", "50n", f"{ramp + RESTART_RECORD:g}", "0",
+                                  signals_of + [TIMER, BYPASS] + list(DRIVEN.values()))
+        signals = dict(zip(STARTUP_SIGNALS, columns))
+        timer, bypass, *driven = columns[len(signals_of):]
+
+        # the altered waves must be the ones that ran
+        points = interruption(off)
+        shape = np.interp(time, [point for point, _ in points], [level for _, level in points])
+        for (source, node), wave in zip(DRIVEN.items(), driven):
+            if np.max(np.abs(wave - levels[source] * shape)) > SUPPLY_TOLERANCE:
+                raise MeasureError(f"{tag}: {node} does not follow the interruption that was meant")
+
+        before = time <= FALL_AT
+        for name, signal in signals.items():
+            if np.any(np.abs(signal[before] - references[name]) > SETTLE_BAND * abs(references[name])):
+                raise MeasureError(f"{tag}: {name} is not at its operating point before the fall")
+        settled = settled_at(time, signals, references, start=ramp)
+        high = (time[:-1] >= ramp) & (bypass[:-1] > filter_.vdd / 2)
+        figures |= {f"settle_{tag}_us": max(settled.values()) * 1e6,
+                    f"settle_{tag}_vcm_us": settled["vcm"] * 1e6,
+                    f"settle_{tag}_currents_us": max(value for name, value in settled.items() if name != "vcm") * 1e6,
+                    f"timer_{tag}_v": float(np.interp(ramp, time, timer)),
+                    f"bypass_{tag}_us": float(np.sum(np.diff(time)[high])) * 1e6}
+    filter_.session.send(["alter vemf dc = 0"])
+    figures["settle_us"] = max(figures[f"settle_off{off * 1e6:g}_us"] for off in RESTART_OFF)
+    return figures
+
+
 BENCHES = {"ac": run_ac, "noise_shares": run_noise_shares, "im3": run_im3, "im3_long": run_im3_long,
-           "function": run_function, "blocker": run_blocker, "startup_input": run_startup_input}
+           "function": run_function, "blocker": run_blocker, "startup_input": run_startup_input,
+           "restart": run_restart}
 
 
 def trimmed_bench(filter_, bench):
