@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/tonepass.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAVES   := ota_diso ota_sido bias_core bias_trim vcm_ref buffer
+LEAVES   := ota_diso ota_sido bias_core bias_trim vcm_ref supply_reset buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
 
@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # The nominal run of each bench at tt, one after the other, with no mismatch
 # samples; each takes one to five minutes.
-QUICK := startup startup_input ac drift im3 blocker function
+QUICK := startup startup_input restart ac drift im3 blocker function
 
 sim: netlist extracted
 	@for bench in $(QUICK); do \

@@ -66,8 +66,11 @@ xdl3x ib_l3x ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*units*xw} L={xl} nf={6*
 xcl3x 0 ib_l3x 0 0 sky130_fd_pr__nfet_01v8_lvt W={6*gates*xw} L={xl} nf={6*gates}
 
 * VCM reference on its tree output, and the buffer with its input at VCM
-xvcm  vcm ib_vcm bypass vdd 0 vcm_ref
+xvcm  vcm ib_vcm bypass timer vdd 0 vcm_ref
 xbuf  vcm out ib_buf vdd 0 buffer
+
+* the reset of vcm_ref's timer, as the filter has it
+xreset timer vdd 0 supply_reset
 
 .nodeset v(xcore.ngate)=0.5 v(xcore.pgate)={vdd-0.7}
 

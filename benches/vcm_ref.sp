@@ -32,7 +32,8 @@ xtrim iout trim3 trim2 trim1 trim0 ib_vcm ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2
 + ib_l3z ib_l3x ib_buf vdd 0 bias_trim
 vsense ib_vcm feed 0
 vown   vddv vdd 0
-xvcm   vcm feed bypass vddv 0 vcm_ref
+xvcm   vcm feed bypass timer vddv 0 vcm_ref
+xreset timer vddv 0 supply_reset
 
 * the other outputs end in the bias diodes that they feed, Gin in two ota_diso
 xdgin ib_gin ib_gin 0 0 sky130_fd_pr__nfet_01v8_lvt W=30 L=2 nf=12

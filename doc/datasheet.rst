@@ -23,9 +23,11 @@ IN is AC-coupled through a capacitive half divider to two input transconductors,
 source's DC level may lie anywhere within 0.3 V of VCM and a large blocker stays within their
 linear range. At power-up a switch shorts the divider's bias resistor while the VCM reference
 bypasses its own filter, so the divider charges from the reference's replica and not from the
-filtered VCM. VCM is the gate voltage of a replica of the OTAs' input pair fed from the bias
-tree, referred to VSS, and the bias carries a share of current that rises with temperature and
-a small supply correction, so f0 at a fixed code holds over the supply and temperature range.
+filtered VCM. A supply reset empties the reference's start-up timer whenever the supply
+falls, so a ramp after a short supply cut starts the same bypass as the first power-up. VCM is
+the gate voltage of a replica of the OTAs' input pair fed from the bias tree, referred to VSS,
+and the bias carries a share of current that rises with temperature and a small supply
+correction, so f0 at a fixed code holds over the supply and temperature range.
 
 The three inductors (L2, cell ind_float, and L1 and L3, cell ind_ground) are drawn in Magic
 with common-centroid input pairs and are simulated extracted in the filter. Every other block
@@ -83,6 +85,9 @@ of the sign-off, after trim.
      - 10 kOhm, DC level at VCM (the input rows also at VCM - 0.3 V and VCM + 0.3 V)
    * - Load
      - 2 pF at OUT
+   * - Power-up
+     - a 10 us supply ramp from 0 V, at the first power-up (start-up rows) and after the
+       supply was cut for 2, 5, 10 or 20 us (settle_restart)
    * - Corners
      - tt: tt, 1.8 V, 27 C. slow: ss, 1.62 V, -40 C, resistors and MIM high. fast: ff,
        1.98 V, 105 C, resistors and MIM low. ss_cold_high_supply: ss, 1.98 V, -40 C,

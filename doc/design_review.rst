@@ -405,3 +405,9 @@ reviews of the plan.
      - misleads users
      - Each corrected from the project's runs.
      - the im3 bench at 105 C ("Crossings", section 1.4).
+   * - B3
+     - After a short supply cut, vcm_ref's timer kept its charge, so VCM settled in 37.7 us
+       at slow.
+     - misses settle
+     - supply_reset empties the timer whenever the supply falls.
+     - the project's row settle_restart at every corner.

@@ -5,7 +5,7 @@
 
 .PHONY: bias-schematics bias-startup bias-trim bias-span bias-buffer bias-vcm bias-benches
 
-# Rewrites the four schematics from their size tables
+# Rewrites the five schematics from their size tables
 bias-schematics:
 	$(PYTHON) xschem/bias_cells.py
 
@@ -13,7 +13,8 @@ bias-schematics:
 # Benches, each at tt, slow and fast
 # ----------------------------------------------------------------------------
 
-bias-startup: build/netlist/bias_core.spice build/netlist/bias_trim.spice build/netlist/buffer.spice
+bias-startup: build/netlist/bias_core.spice build/netlist/bias_trim.spice build/netlist/buffer.spice \
+	    build/netlist/vcm_ref.spice build/netlist/supply_reset.spice
 	$(call at_corners,startup,bias)
 
 bias-trim: netlist
@@ -27,7 +28,7 @@ bias-span: netlist
 bias-buffer: build/netlist/buffer.spice
 	$(call at_corners,buffer,bias)
 
-bias-vcm: build/netlist/vcm_ref.spice
+bias-vcm: build/netlist/vcm_ref.spice build/netlist/supply_reset.spice
 	$(call at_corners,vcm_ref,bias)
 
 bias-benches: bias-trim bias-buffer bias-vcm bias-startup

@@ -13,7 +13,7 @@ xcore   iref vdd vss                                     bias_core
 xtrim   iref trim3 trim2 trim1 trim0
 +       ib_vcm ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x ib_l3z ib_l3x ib_buf
 +       vdd vss                                          bias_trim
-xvcm    vcm ib_vcm vcm_bypass vdd vss                    vcm_ref
+xvcm    vcm ib_vcm vcm_bypass vcm_timer vdd vss          vcm_ref
 
 * ----------------------------------------------------------------------------
 * Source end
@@ -82,5 +82,11 @@ xbuf    n3 out ib_buf vdd vss                            buffer
 * switch 1/0.5, gin within 8 mV of VCM as it rises and under 1 mV as it opens
 xrinsw  gin vcm_bypass vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* vcm_ref's timer keeps its charge when the supply falls, and a ramp soon
+* after would then find it run out, with no bypass. The reset empties it
+* whenever the supply falls, so every ramp from zero gets the whole bypass.
+* It stands last for the same reason as the switch.
+xreset  vcm_timer vdd vss                                supply_reset
 
 .ends tonepass

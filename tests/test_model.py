@@ -230,14 +230,14 @@ def test_stage_on_a_wrong_node_fails():
 
 
 def test_switch_on_the_bypass_line_is_left_out(tmp_path):
-    body = INPUT + ("\nxvcm vcm ib_vcm vcm_bypass vdd vss vcm_ref"
+    body = INPUT + ("\nxvcm vcm ib_vcm vcm_bypass vcm_timer vdd vss vcm_ref"
                     "\nxrinsw gin vcm_bypass vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5")
     found = {stage.name for stage in modelbench.stages(write_top(tmp_path, body))}
     assert "xrinsw" not in found and {"xvcm", "xrin", "xgina"} <= found
 
 
 def test_switch_on_another_gate_fails(tmp_path):
-    body = INPUT + ("\nxvcm vcm ib_vcm vcm_bypass vdd vss vcm_ref"
+    body = INPUT + ("\nxvcm vcm ib_vcm vcm_bypass vcm_timer vdd vss vcm_ref"
                     "\nxrinsw gin trim0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5")
     with pytest.raises(MeasureError, match="xrinsw"):
         modelbench.stages(write_top(tmp_path, body))

@@ -446,7 +446,7 @@ def run_startup_input(filter_, code):
 
 
 # vcm_ref's start-up timer and its bypass line, printed beside each figure
-TIMER = "v(xdut.xvcm.timer)"
+TIMER = "v(xdut.vcm_timer)"
 BYPASS = "v(xdut.vcm_bypass)"
 # each interrupted source and the node that it drives
 DRIVEN = {"vsupply": "v(vdd)", "vtrim3": "v(pin3)", "vtrim2": "v(pin2)", "vtrim1": "v(pin1)", "vtrim0": "v(pin0)"}

@@ -60,7 +60,7 @@ xcore    iref vdd 0 bias_core
 xtrim    iref trim3 trim2 trim1 trim0 ib_vcm ib_gin ib_gs ib_gl ib_l1z ib_l1x ib_l2z ib_l2x
 +        ib_l3z ib_l3x ib_buf vdd 0 bias_trim
 vs_vcm   ib_vcm feed 0
-xvcm     vcm feed bypass vdd 0 vcm_ref
+xvcm     vcm feed bypass timer vdd 0 vcm_ref
 """
 
 

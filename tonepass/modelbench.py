@@ -20,10 +20,10 @@ OSDI = ROOT / "build/model/tonepass.osdi"
 
 # the signal nets of the top level that the model has as nodes
 LADDER = ("in", "gin", "n1", "nm", "n3", "out")
-BIAS_CELLS = ("bias_core", "bias_trim", "vcm_ref")
+BIAS_CELLS = ("bias_core", "bias_trim", "vcm_ref", "supply_reset")
 STAGE_CELLS = ("ota_diso", "ind_ground", "ind_float", "buffer")
 INDUCTORS = ("ind_ground", "ind_float")
-BYPASS_PORT = 2            # vcm_ref's ports: vcm ibias bypass vdd vss
+BYPASS_PORT = 2            # vcm_ref's ports: vcm ibias bypass timer vdd vss
 
 # block measurements: small-signal points, test current, third-order sweep
 AC_POINTS = "ac dec 10 0.5meg 2meg"

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
 # bias_cells.py
-# Writes the bias, trim, VCM and buffer schematics
+# Writes the bias, trim, VCM, supply reset and buffer schematics
 # ----------------------------------------------------------------------------
 
-"""Write bias_core, bias_trim, vcm_ref and buffer as xschem text.
+"""Write bias_core, bias_trim, vcm_ref, supply_reset and buffer as xschem text.
 
 Every device terminal gets a lab_pin at its pin coordinate, so the sheets
 carry no wires.  Run from the project root after changing a size or count:
@@ -535,7 +535,8 @@ DECOUPLING = 10         # MIM units of 50 x 50 um, 5 pF each
 # until it passes the inverter's threshold the bypass switch shorts the filter
 # resistor, so VCM follows the replica while the tree comes up. The bypass
 # line is a port, so the top level can charge what VCM feeds through a large
-# resistor in the same window.
+# resistor in the same window. The timer node is a port too, for supply_reset,
+# which empties it whenever the supply falls.
 TIMER_COPY = (0.42, 16)     # nfet_01v8 W, L on the replica gate
 TIMER_CAP_UNITS = 4         # nfet_01v8 gates of 10 x 10 um
 
@@ -565,6 +566,43 @@ def vcm_ref():
     sheet.port("vcm", "out")
     sheet.port("ibias", "in")
     sheet.port("bypass", "out")
+    sheet.port("timer", "inout")
+    sheet.port("vdd", "inout")
+    sheet.port("vss", "inout")
+    return sheet
+
+
+# ----------------------------------------------------------------------------
+# supply_reset
+# ----------------------------------------------------------------------------
+
+# vcm_ref's timer capacitor has no path of its own to empty when the supply
+# falls: its PMOS drain follows the falling supply a junction above it and
+# then leaks slowly, so a ramp soon after would meet a timer that has run out.
+# A diode keeps the supply less a threshold on hold, which it holds once the
+# supply falls. A PMOS gated by the supply then passes hold to the reset line
+# while the supply is a threshold below hold, and the reset NMOS empties the
+# timer, through the fall, the time off and the first part of the next ramp.
+# With the supply up, a long NMOS keeps the reset line low. The cell stands
+# apart from vcm_ref and last in the top level, because ngspice draws each
+# device's mismatch in deck order and vcm_ref comes early.
+HOLD_CAP = (8, 8)       # nfet_01v8 gate W, L in um, about 0.53 pF
+
+
+def supply_reset():
+    sheet = Sheet("supply_reset", banner("supply_reset.sch", "Empties vcm_ref's start-up timer when the supply falls"))
+    nstd, plvt = "nfet_01v8", "pfet_01v8_lvt"
+    w, l = HOLD_CAP
+    sheet.fet("MHD", plvt, 0, -200, 0.42, 1, 1, "hold", "hold", "vdd", b="hold",
+              note="diode, its well on hold, so it blocks once VDD falls")
+    sheet.fet("MCH", nstd, 0, 200, w, l, 1, "vss", "hold", "vss", note="hold store, keeps hold above 0.9 V through 20 us off at fast")
+    sheet.fet("MRP", plvt, 360, -200, 0.42, 0.5, 1, "reset", "vdd", "hold", b="hold",
+              note="passes hold to reset once VDD is a threshold below it")
+    sheet.fet("MRL", nstd, 360, 200, 0.42, 8, 1, "reset", "vdd", "vss", note="keeps reset low while VDD is up, weak beside MRP")
+    sheet.fet("MRN", nstd, 720, 0, 1, 0.5, 1, "timer", "reset", "vss",
+              note="empties the timer, 3.3 pF, before the supply reaches zero")
+
+    sheet.port("timer", "inout")
     sheet.port("vdd", "inout")
     sheet.port("vss", "inout")
     return sheet
@@ -602,7 +640,8 @@ def buffer():
 
 def main():
     folder = os.path.dirname(os.path.abspath(__file__))
-    cells = {"bias_core": bias_core, "bias_trim": bias_trim, "vcm_ref": vcm_ref, "buffer": buffer}
+    cells = {"bias_core": bias_core, "bias_trim": bias_trim, "vcm_ref": vcm_ref, "supply_reset": supply_reset,
+             "buffer": buffer}
     for name in sys.argv[1:] or list(cells):
         cells[name]().write(folder)
 

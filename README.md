@@ -27,6 +27,7 @@ every corner, the trim table, the typical curves and the behavioural model's agr
  TRIM[3:0] --> bias_trim <-- bias_core (beta multiplier, res_high_po, start-up)
                   |-------> tail currents of Gin Gs Gl and the six VDTA stages, buffer
  vcm_ref (replica of the OTA input pair on the tree, 120k and 50 pF) --> VCM
+ supply_reset --> empties vcm_ref's start-up timer whenever the supply falls
 ```
 
 ## 1. Results
@@ -93,9 +94,10 @@ code it moves at most 0.72 % over the supply and 4.36 % over temperature (drift 
 input range rows and the blocker row are met wherever the gain row is. The specification's
 settle row is taken on the bias blocks with stand-ins for the OTAs' bias diodes, and the
 project's row settle_input on the whole filter from the same supply ramp, with the source's
-DC level at either end of the input range. "Rows and goals still
-missed" gives
-each miss with its analysis and attempts, and `signoff/pending` lists them.
+DC level at either end of the input range, and the project's row settle_restart on the
+whole filter from its operating point through a supply cut of 2, 5, 10 and 20 us and the
+same ramp. "Rows and goals still missed" gives each miss with its analysis and attempts, and
+`signoff/pending` lists them.
 
 The drawn inductors meet their loss rows on their own configurations at every corner but one:
 ind_float gives -0.165, +0.095, -0.371, -0.069 and +0.386 %, and ind_ground -0.174, +0.224,
@@ -145,7 +147,7 @@ The project keeps one folder a view.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: ota_diso, ota_sido, bias_core, bias_trim, vcm_ref, buffer, and their generators |
+| xschem/ | leaf cells: ota_diso, ota_sido, bias_core, bias_trim, vcm_ref, supply_reset, buffer, and their generators |
 | layout/ | the Magic drawing scripts of ind_float and ind_ground, the procedures that both use, and the script of their pictures |
 | model/ | the Verilog-A model of the filter |
 | spice/ | hand-written levels above: ind_ground, ind_float, tonepass |
@@ -162,7 +164,7 @@ The targets below run from the project root.
 | Target | Runs |
 |---|---|
 | `make netlist` | leaf netlists from xschem into build/netlist/ |
-| `make sim` | the start-up bench and the trimmed benches startup_input, ac, drift, im3, blocker and function, each once at tt with no mismatch, naming each as it starts (about 20 minutes) |
+| `make sim` | the start-up bench and the trimmed benches startup_input, restart, ac, drift, im3, blocker and function, each once at tt with no mismatch, naming each as it starts (about 25 minutes) |
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make results` | the results table of this file from the last sign-off run |
 | `make sizing` | the ladder sizing model's tables |
