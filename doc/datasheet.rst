@@ -235,7 +235,7 @@ parameters measured on the same netlists. An empty cell was not run or not measu
    * - function
      - -7.5 to -4.5
      - -7.123
-     - -7.054
+     - -7.057
      - -7.146
      - -6.885
      - -8.017
@@ -278,11 +278,11 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - schematic, bias blocks and their loads
    * - startup
      - at most 1
-     - 0.008593
+     - 0.008563
      - 0.01037
-     - 0.0009365
-     - 0.01009
-     - 0.003507
+     - 0.0009418
+     - 0.01012
+     - 0.0035
      -
      -
      - %
@@ -448,6 +448,17 @@ parameters measured on the same netlists. An empty cell was not run or not measu
      - 11.78
      - 12.67
      - 12.1
+     -
+     -
+     - us
+     - schematic, inductors extracted
+   * - settle_restart
+     - at most 20
+     - 12.17
+     - 12.99
+     - 11.76
+     - 11.97
+     - 12
      -
      -
      - us

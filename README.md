@@ -53,11 +53,11 @@ Figures from `signoff run signoff/tonepass.toml`, with the inductors ind_float a
 | im3 | at most -40 | -47.12 | -50.12 | -45.95 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
 | im3_stretch | at most -46 (stretch) | -47.12 | -50.12 | -45.95 | -53.03 | -34.17 |  |  | dBc | schematic, inductors extracted |
 | function_tt | -7.5 to -4.5 | -7.123 |  |  |  |  |  |  | dB | schematic, inductors extracted |
-| function | -7.5 to -4.5 | -7.123 | -7.054 | -7.146 | -6.885 | -8.017 |  |  | dB | schematic, inductors extracted |
+| function | -7.5 to -4.5 | -7.123 | -7.057 | -7.146 | -6.885 | -8.017 |  |  | dB | schematic, inductors extracted |
 | stability | at most -40 | -57.81 | -61.95 | -55.78 | -60.38 | -56.52 |  |  | dB | schematic, inductors extracted |
 | power | at most 1.2 | 1.106 |  |  |  |  |  |  | mW | schematic, inductors extracted |
 | settle | at most 20 | 12.25 | 16.09 | 12.03 | 14.76 | 13.35 |  |  | us | schematic, bias blocks and their loads |
-| startup | at most 1 | 0.008593 | 0.01037 | 0.0009365 | 0.01009 | 0.003507 |  |  | % | schematic, bias blocks and their loads |
+| startup | at most 1 | 0.008563 | 0.01037 | 0.0009418 | 0.01012 | 0.0035 |  |  | % | schematic, bias blocks and their loads |
 | model_f0 | at most 2 | 0.00309 | 0.03425 | 0.01643 | 0.001575 | 0.09912 |  |  | % | model |
 | gain_mismatch | -7.5 to -4.5 |  |  |  |  |  | -7.089 | -6.987 | dB | schematic, inductors extracted |
 | reject_500k_mismatch | at least 30 |  |  |  |  |  | 35.64 | 35.52 | dB | schematic, inductors extracted |
@@ -73,6 +73,7 @@ Figures from `signoff run signoff/tonepass.toml`, with the inductors ind_float a
 | blocker | -1 to 1 | -0.03858 | -0.1676 | -0.04095 | -0.1735 | 0.06344 |  |  | dB | schematic, inductors extracted |
 | blocker_product | at most -40 (stretch) | -28.5 | -29.47 | -26.12 | -28.53 | -32.38 |  |  | dBc | schematic, inductors extracted |
 | settle_input | at most 20 | 11.27 | 14.31 | 11.78 | 12.67 | 12.1 |  |  | us | schematic, inductors extracted |
+| settle_restart | at most 20 | 12.17 | 12.99 | 11.76 | 11.97 | 12 |  |  | us | schematic, inductors extracted |
 | drift_supply | at most 1 | 0.4473 | 0.7211 | 0.2916 |  |  |  |  | % | schematic, inductors extracted |
 | drift_temp | at most 6 | 0.2927 | 4.357 | 3.771 |  |  |  |  | % | schematic, inductors extracted |
 | model_gain | -7.5 to -4.5 | -6.526 | -6.586 | -6.541 | -6.43 | -7.553 |  |  | dB | model |
@@ -122,10 +123,10 @@ the parallel units of their extraction, compiles the Verilog-A model with OpenVA
 Python tests, and runs `signoff run` on every configuration in `signoff/`: the filter
 (`tonepass.toml`) and the drawn floating and grounded inductors (`ind_float.toml` and
 `ind_ground.toml`, each with DRC, LVS, extraction, its planted layout fault and its loss
-row). The whole of it took 36 min 52 s on eight cores with nothing else running, over CI's aim of
-30 minutes ("Bench costs"). The
-sign-off tool `signoff` is a tool the project needs, as are ngspice, OpenVAF, xschem, Magic,
-netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off;
+row). The whole of it took 39 min 13 s on eight cores with nothing else running, over CI's aim
+of 30 minutes ("Bench costs"). The sign-off tool `signoff` is a tool the project needs, as
+are ngspice, OpenVAF, xschem, Magic, netgen and KLayout. Only a last line of `SIGNOFF PASS`
+is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which
 holds every unmet row and every part not built yet.
 
